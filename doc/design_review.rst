@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it. Each row below is a fault they
-showed with a concrete case (R1 to R9), or a case found in a second reading (S1 to S3),
-with the fix and the test or bench figure that covers it. Every covering test and bench
+showed with a concrete case (R1 to R9), a case found in a second reading (S1 to S3), or a
+case from the review of the first whole circuit (C1 to C7), with the fix and the test or
+bench figure that covers it. Every covering test and bench
 named here exists and runs in CI. Rows marked open are listed in signoff/pending.
 
 .. list-table::
@@ -100,6 +101,49 @@ named here exists and runs in CI. Rows marked open are listed in signoff/pending
      - INJ in a 40 um clear hole of the array (doc/failures.md gives the solver runs).
        The decision-noise budget from .noise is not built yet.
      - null test; open (noise budget) in signoff/pending
+
+   * - C1
+     - FB's drive is a small difference of large currents, and I1 comes from a replica
+       on a resistor that moves against the substrate, so the null leaves the code range
+       at slow (code 0) and fast (code 31).
+     - blocker
+     - Open. A ratio-based core (constant-gm unit on rppd, I56 = k I1 by matched folds,
+       FB terminated by rppd) put the best codes at 18, 19 and 23 in scratch runs, but
+       lost the band edge (doc/failures.md, ratio-based core); the follower core stays.
+     - isolation bench best_code at every corner; open in signoff/pending
+   * - C2
+     - Two thresholds between VDD and FB; the follower lags 22 to 24 degrees at slow.
+     - major
+     - Open, with C1.
+     - isolation bench DC margins and phase300 figures
+   * - C3
+     - Array units of 0.27 by 0.13 um (sigma near 25 %) and a fixed-density PD.
+     - blocker
+     - Open. Units near 7 % sigma were tried in the ratio-based core.
+     - yield_100mhz, calibration_mismatch, step_min_pct; open in signoff/pending
+   * - C4
+     - X's diode current is smaller than the signal current at slow, so there is no
+       linear range.
+     - blocker
+     - Open, with C1 (the ratio-based core carries k I1 in the diodes at every corner).
+     - headroom at slow; open in signoff/pending
+   * - C5
+     - The core does not re-inject current on FB as the technique describes.
+     - major
+     - Open. The ratio-based core does, and showed that the array multiplies X's
+       capacitance onto FB (0.2 to 0.6 pF at 300 MHz).
+     - ring_driver_review in signoff/pending
+   * - C6
+     - About 10 uV per half LSB at MON, below the decision noise.
+     - blocker
+     - Open.
+     - decision_noise in signoff/pending
+   * - C7
+     - MON's DC moves with every code and drifts through each window.
+     - blocker
+     - Open. In the ratio-based core XD is a low-pass of X referred to FB, so every
+       unit carries the same DC at every code by construction.
+     - calibration_accuracy and calibration_mismatch; open in signoff/pending
 
 The follower that now drives FB changes the architecture after the review above. It has
 not been read by an outside reviewer yet, and that review stands in signoff/pending.

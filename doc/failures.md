@@ -64,6 +64,50 @@ in signoff/pending. The next step is a load whose DC does not depend on I1 and w
 impedance is set by a ratio, together with a VB1 reference that holds I1 over the
 resistivity range.
 
+## Ratio-based core
+
+The attempts on the ratio-based core are counted from the first cut's follower core, which
+stays in circuits/ until the new core meets its rows at tt. Every figure below is from a
+scratch AC run of guard_core and bias_tree alone on the substrate network (schematic with
+estimated wire loads, worse neighbour of the best code at 12.5 MHz), not from a sign-off
+bench.
+
+The new core keeps every DC level a ratio. A beta multiplier on a kit rppd (K = 4,
+12.5 kohm) gives the unit current, so the unit's gm is 1/R_B and M1, at the same density,
+has gm1 R_T fixed by two rppd values. M2 carries twice I1 and MPX carries k times M2, so
+X's diodes carry exactly k I1 whatever I1 is. M5, M6 and the binary array (NMOS units,
+sources on FB, drains on VDD) are gate-switched between X and XD, and FB is terminated by
+an rppd. This part works: the best codes were 18, 19 and 23 at slow, tt and fast (first
+cut: 0, 15 and 31), the step at the null was 4.9, 4.4 and 3.6 %, and code 31 gave 1.65,
+1.54 and 1.29 times the null drive.
+
+**XD referred to VSS loaded FB.** With XD's low-pass capacitor to VSS, every unselected
+unit saw FB's signal between gate and source and loaded FB with its gm, so the drive grew
+superlinearly with the code (steps of 6.5 to 30 %). Fix: the capacitor goes from XD to
+FB, so unselected gates follow FB. Steps became 3 to 4.4 %, nearly linear.
+
+**The band edge is lost in the array's node X (open, three attempts).** The core's
+current into FB lags 36 degrees at 300 MHz and the worse neighbour falls below 0 dB near
+280 MHz at tt. X's conductance is only the diodes' gm (a tenth of the array per unit),
+while the selected units' gates and about 90 fF of switch, mirror and cascode junctions
+and wiring sit on it. The array's gain multiplies X's capacitance to ground onto FB: the
+core presented 0.22 pF at FB at code 0 and 0.63 pF at code 31 (tt, 300 MHz). The MR
+zero cancels X's own pole but lowers X's conductance at high frequency, which raises the
+multiplied capacitance. Attempts:
+
+1. Units 0.8 by 0.5 um at 5.8 uA (current sigma near 7 %), diodes eight units with two
+   fixed units, R_T 900 ohm: worse neighbour -4.3 dB (1 to 300 MHz), core alone -36
+   degrees at 300 MHz.
+2. Diodes ten units, currents doubled (k = 2.8), units 1.2 by 0.4 um, R_T 450 ohm: worse
+   neighbour 0.6 dB, 12.1 dB at 100 MHz on the best code.
+3. MPX cascoded, X-side switches at half width and XD-side switches at minimum, MR from
+   shorted to 5/0.13: worse neighbour -0.2 to 0.4 dB.
+
+The committed core is still the follower core. The next step is a node X whose
+conductance is not a tenth of the array's, for example the code array moved to the
+mirror at P with fast short-channel units, or a low-impedance X driving the unit gates
+from a separate node.
+
 ## Calibration path
 
 **Code six LSB from the best code (tt).** The first whole-circuit run ended at code 24
