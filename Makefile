@@ -3,9 +3,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
-BENCHES := isolation spot calibration loop headroom power
+BENCHES := calibration isolation spot loop headroom power demodulator comparator injector
 
-.PHONY: all rtl substrate typical test signoff check clean
+.PHONY: all rtl substrate typical crossings test signoff check clean
 
 all: rtl
 
@@ -22,15 +22,14 @@ substrate:
 	OMP_NUM_THREADS=1 $(PYTHON) tools/substrate.py substrate/geometry.toml --rho 50 --spice benches/substrate.spice
 
 # TYPICAL-CORNER RESULTS
+# Schematic figures of every bench at tt; a missed row is marked, a bench that can't run fails.
 typical: rtl
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/tether_guard.toml $$bench --corner tt --samples 0 > /dev/null || exit 1; \
-	done
-	@echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
-	@echo "|---|---|---|---|---|---|---|---|"
-	@for bench in $(BENCHES); do \
-	  tail -n +3 build/signoff/tether_guard.sim.$$bench/spec/table.md; \
-	done
+	@tools/typical.sh $(BENCHES)
+
+# CROSSINGS
+# Shortest bench of each block at the crossings of the ranges, once, outside CI.
+crossings: rtl
+	-signoff run crossings/tether_guard_crossings.toml
 
 # TESTS AND SIGN-OFF
 test: rtl

@@ -1,36 +1,8 @@
 spot bench
-.include $ROOT/circuits/tether_guard.spice
-.include $ROOT/benches/substrate.spice
+.include $ROOT/benches/harness.spice
 
-* SUPPLY AND REFERENCE
-.param code=16
-Vdd vdd 0 {vdd}
-Iref vdd iref 10u
-Rref vdd iref 1meg
-
-* CODE AND IDLE LOGIC
-Vc4 c4 0 {vdd*floor(code/16)}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc0 c0 0 {vdd*(code-2*floor(code/2))}
-Vcal calen 0 0
-Vinj injph 0 0
-Vdem demodph 0 0
-Vrst intrst 0 {vdd}
-Vclk compclk 0 0
-
-* GUARDED SUBSTRATE
-Xdut vdd 0 iref sense fb mon inj c4 c3 c2 c1 c0 injph demodph intrst compclk calen compout tether_guard
-Xsub agg sense fb mon inj vict 0 substrate
+* AGGRESSOR
 Vagg src 0 dc 0 ac 1
-Ragg src agg 50
-Rvict vict 0 50
-
-* BASELINE, BOTH RINGS GROUNDED
-Xbase agg2 0 0 mon2 inj2 vict2 0 substrate
-Ragg2 src agg2 50
-Rvict2 vict2 0 50
 
 .control
 set num_threads=1

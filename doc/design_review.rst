@@ -145,5 +145,72 @@ named here exists and runs in CI. Rows marked open are listed in signoff/pending
        unit carries the same DC at every code by construction.
      - calibration_accuracy and calibration_mismatch; open in signoff/pending
 
-The follower that now drives FB changes the architecture after the review above. It has
-not been read by an outside reviewer yet, and that review stands in signoff/pending.
+Review of the follower core
+---------------------------
+
+The follower that drives FB changed the architecture after the first review. A reviewer
+who had no part in the design read the specification, the plan, the circuits and the
+failure notes, and worked the committed follower core and the ratio-based core of
+doc/failures.md through the slow corner. Figures marked sim come from the reviewer's own
+schematic runs of guard_core and bias_tree on the substrate network (wire loads in, one
+thread, the sign-off corner headers) or from `signoff sim signoff/tether_guard.toml
+isolation --corner slow`; the others are hand estimates from device data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At slow (1.08 V, -20 C) the stack VSG(M6) + VGS(MF) + V(FB) needs about 1.41 V.
+       With X's diodes forced to their tt current (41 uA), MF's overdrive is -86 mV and
+       the ring drive falls to 0.20 (sim). As committed, M5 and M6 carry no current at
+       slow and X floats to 881 mV. MF keeps only 41 mV of overdrive at tt.
+     - blocker
+     - Open. No sizing of the follower closes 0.33 V, so the follower must go. The
+       re-injecting core keeps one gate-source drop between VDD and FB.
+     - isolation bench at slow; open in signoff/pending
+   * - D2
+     - At slow the chain lags 21.7 and 24.5 degrees at 300 MHz (codes 3 and 28), because
+       X has no diode load and the MR zero is inert.
+     - major
+     - Open, with D1.
+     - isolation bench phase300 figures; core_phase
+   * - D3
+     - Ratio-based core: with gm1 at most about 1 mS, the product of current gain and
+       FB's termination is fixed near 1.2 kohm, and each factor of gain puts a pole near
+       fT over that gain. The X array can be held within 5 degrees only with units of
+       L = 0.2 to 0.3 um at 22 to 44 uA, 18 to 20 diode units and R_T of 40 to 80 ohm
+       (1.3 to 2.7 mW), which puts the P mirror's pole at 0.6 to 1.3 GHz (hand).
+     - blocker
+     - Open. The next core sizes the array as above and places a fixed lead for the P
+       pole that tracks over the corners, shown at slow and fast.
+     - core_phase at every corner; isolation_improvement
+   * - D4
+     - Ratio-based core: FB's termination carries the DC of every unit, selected or not,
+       about 214 mV in both recorded attempts against the 150 mV ring budget (hand).
+     - major
+     - Open, with D3 ((D + 31) I_u R_T within 150 mV).
+     - isolation bench vfb_mv
+   * - D5
+     - Unit mismatch in the kit's model (40-sample run, tt): 23.8 % for the committed
+       0.27/0.13 um unit, 7.1 % for 5.25/0.13, 5.5 % for 1.95/0.2, 5.1 % for 0.37/0.3.
+       The absolute length and width terms make short units larger than Avt suggests.
+     - major
+     - Open. Units of L = 0.2 to 0.3 um in strong inversion, checked by a mismatch run.
+     - step_min_pct over 30 slow samples; yield_100mhz
+   * - D6
+     - The rings rise above the 150 mV budget: SENSE at 201, 215 and 185 mV, FB at 163,
+       243 and 280 mV (tt, slow, fast; sim).
+     - minor
+     - Open, with the next core.
+     - isolation bench vsense_mv and vfb_mv
+   * - D7
+     - A beta-multiplier reference is self-biased, so its start-up must be shown.
+     - minor
+     - Open, with the next core (a start-up row from a supply ramp at slow and fast).
+     - none yet
