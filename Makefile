@@ -5,9 +5,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 BENCHES := isolation spot calibration loop headroom power
 
-.PHONY: all rtl substrate typical test signoff check clean
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: rtl
+.PHONY: all rtl layout magic-drc picture substrate typical test signoff check clean
+
+all: rtl layout
 
 # LOGIC
 rtl: build/rtl/cal_sar_cosim.vvp
@@ -15,6 +17,18 @@ rtl: build/rtl/cal_sar_cosim.vvp
 build/rtl/cal_sar_cosim.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s cal_sar_cosim -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+# LAYOUT
+layout: build/layout/guard_core.gds
+
+build/layout/guard_core.gds: layout/guard_core.py
+	klayout -zz -r layout/guard_core.py
+
+magic-drc: layout
+	$(PYTHON) tools/magic_drc.py build/layout/guard_core.gds guard_core
+
+picture: build/layout/guard_core.gds
+	klayout -zz -r layout/render.py -rd gds=build/layout/guard_core.gds -rd png=doc/guard_core.png
 
 # SUBSTRATE NETWORK
 # Rewrites the committed bench network from its geometry (about a minute).
@@ -36,12 +50,12 @@ typical: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $$config"; signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test magic-drc signoff
 
 clean:
 	rm -rf build
