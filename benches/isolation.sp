@@ -12,13 +12,11 @@ let r300 = vector(32)
 let r500 = vector(32)
 let gain12 = vector(32)
 let ph300 = vector(32)
-let isense = vector(32)
 let dc = vector(5)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $c
   reset
   op
-  let isense[$c] = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
   if $c = 16
     let dc[0] = v(sense)*1000
     let dc[1] = v(fb)*1000
@@ -115,6 +113,6 @@ echo "phase300_code3_deg = $&phase300_code3_deg"
 echo "phase300_code28_deg = $&phase300_code28_deg"
 echo "step_min_pct = $&step_min_pct"
 echo "step_max_pct = $&step_max_pct"
-print r12 r300 gain12 ph300 isense
+print r12 r300 gain12 ph300
 .endc
 .end

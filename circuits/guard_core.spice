@@ -92,6 +92,4 @@ XMR X VMR G5 VDD sg13_lv_pmos w=1u l=0.7u ng=1          ; triode, with M5's gate
 XMF VDD X FB VSS sg13_lv_nmos w=16u l=0.13u ng=8        ; follower, about 500 ohm at FB
 XRS FB VSS VSS rppd w=2u l=11u                          ; follower's DC load, 1.5 kohm
 
-Xwires P X PD G5 FB SENSE VSS guard_core_wires
 .ends guard_core
-.include wires/guard_core_wires.spice
