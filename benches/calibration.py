@@ -46,7 +46,7 @@ FINGERPRINT_VOLTS = 0.5e-3               # same draw: within 7 uV; another draw:
 MINUTES = 30
 END = "FINGERPRINT DONE"
 EXIT_GRACE = 30.0
-I1 = "@n.xtg.xcore.xm1.nsg13_lv_nmos[ids]"
+I1 = "i(vsense)"                        # M1's drain current leaves the macro at SENSE
 PINS = [f"v(code{bit}_pin)" for bit in reversed(range(BITS))]
 STATIC = {"v(cal_en_pin)": 0, "v(int_rst_pin)": 1, "v(inj_ph_pin)": 0, "v(demod_ph_pin)": 0, "v(comp_clk_pin)": 0}
 

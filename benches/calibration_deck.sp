@@ -15,10 +15,12 @@ Iref vdd iref dc 10u
 Rref vdd iref 1meg
 
 * MACRO
-Xtg vdd 0 iref sense fb mon inj code4_pin code3_pin code2_pin code1_pin code0_pin
+Xtg vdd 0 iref sense_pin fb mon inj code4_pin code3_pin code2_pin code1_pin code0_pin
 + inj_ph_pin demod_ph_pin int_rst_pin comp_clk_pin cal_en_pin comp_out tether_guard
 
 * SUBSTRATE
+* Vsense reads M1's current; device names change in the extracted core.
+Vsense sense_pin sense 0
 Xsub agg sense fb mon inj vict 0 substrate
 Rvict vict 0 50
 * baseline: grounded rings
@@ -97,9 +99,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vict) v(vict2) v(vdd) v(rst_a) v(done) v(cal_en) v(int_rst) v(comp_clk) v(inj_ph) v(demod_ph)
 save v(code4) v(code3) v(code2) v(code1) v(code0) v(comp_out) v(mon) v(xtg.outp) v(xtg.outn)
-save @n.xtg.xcore.xm1.nsg13_lv_nmos[ids]
+save i(vsense)
 tran @T_STEP@ @T_STOP@ 0 @T_STEP@
-let i_m1 = @n.xtg.xcore.xm1.nsg13_lv_nmos[ids]
+let i_m1 = i(vsense)
 wrdata tran.txt v(vict) v(vict2) v(vdd) v(rst_a) v(done) v(cal_en) v(int_rst) v(comp_clk) v(inj_ph) v(demod_ph) v(code4) v(code3) v(code2) v(code1) v(code0) v(comp_out) v(mon) v(xtg.outp) v(xtg.outn) i_m1
 echo "TRANSIENT DONE"
 * the co-simulation serves one analysis; its bridges hold 0 from here on
