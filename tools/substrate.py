@@ -273,14 +273,22 @@ def write_subcircuit(y, names, rho_ohm_cm, geometry_path, handle):
     handle.write(".ends substrate\n")
 
 
-# GUARD MODEL
+# GUARD MODELS
+# Two models of the guard core. In the follower model FB is driven to -A V(SENSE) through
+# the driver's output resistance. In the transconductor model SENSE is loaded by M1's input
+# conductance g1, and the M7 transconductor drives the current -Gm V(SENSE) into FB, which
+# is terminated by a kit resistor r_term to VSS. TAP is VSS in both. Loads are admittances
+# in siemens at the tone.
+
+TONE_HZ = 12.5e6
+
 
 def null_drive(y, ports, gm1, ro, drive, node, load_ohm=50.0):
-    """Ring drive ratio A that nulls `node` when `drive` is excited.
+    """Ring drive ratio A of the follower model that nulls `node` when `drive` is excited.
 
-    SENSE is held by the sense stage's conductance gm1, FB is driven to -A V(SENSE)
-    through the driver's output resistance ro, TAP is ground, VICT and AGG carry their
-    50 ohm loads. DC, so the answer is real.
+    SENSE is held by the sense stage's conductance gm1, FB is driven to -A V(SENSE) through
+    the driver's output resistance ro, TAP is ground, VICT and AGG carry their 50 ohm loads.
+    DC, so the answer is real.
     """
     index = {name: i for i, name in enumerate(ports)}
     base = y.copy()
@@ -312,6 +320,54 @@ def null_drive(y, ports, gm1, ro, drive, node, load_ohm=50.0):
                     lo, v_lo = mid, v_mid
             return 0.5 * (lo + hi)
     raise ValueError(f"no null of {node} under {drive} drive for ring drives 0 to 20")
+
+
+def guard_matrix(y, ports, g1, r_term, loads, rho_ohm_cm=None, freq=TONE_HZ):
+    """Nodal admittance of the guarded network at `freq`, without the Gm term."""
+    index = {name: i for i, name in enumerate(ports)}
+    missing = [p for p in ("SENSE", "FB", "TAP") if p not in index]
+    if missing:
+        raise GeometryError("network lacks ports " + " ".join(missing))
+    if g1 <= 0 or r_term <= 0:
+        raise ValueError("g1 and r_term must be positive")
+    y = np.asarray(y, dtype=complex)
+    if rho_ohm_cm is not None:
+        y = y * (1 + 2j * np.pi * freq * rho_ohm_cm / 100.0 * EPS_SI)
+    a = y.copy()
+    a[index["TAP"], index["TAP"]] += 1e6
+    a[index["SENSE"], index["SENSE"]] += g1
+    a[index["FB"], index["FB"]] += 1 / r_term
+    for name, admittance in loads.items():
+        a[index[name], index[name]] += admittance
+    return a, index
+
+
+def ring_null(y, ports, g1, r_term, drive, node, loads, rho_ohm_cm=None):
+    """Transconductance Gm (S) that nulls `node` under a current into `drive`.
+
+    The Gm term is a rank-one update of the nodal matrix, so the null is closed-form:
+    Gm = z_nd / (z_nf z_sd - z_nd z_sf), with z the impedances without the Gm term.
+    """
+    a, index = guard_matrix(y, ports, g1, r_term, loads, rho_ohm_cm)
+    z = np.linalg.inv(a)
+    n, d, s, f = index[node], index[drive], index["SENSE"], index["FB"]
+    gm = z[n, d] / (z[n, f] * z[s, d] - z[n, d] * z[s, f])
+    return gm.real
+
+
+def guarded_response(y, ports, g1, r_term, gm, drive, loads, rho_ohm_cm=None):
+    """Node voltages (V per A into `drive`) with the Gm term in place."""
+    a, index = guard_matrix(y, ports, g1, r_term, loads, rho_ohm_cm)
+    a[index["FB"], index["SENSE"]] += gm
+    excitation = np.zeros(len(ports), complex)
+    excitation[index[drive]] = 1.0
+    return dict(zip(ports, np.linalg.solve(a, excitation)))
+
+
+def lsb_signal(y, ports, g1, r_term, gm_null, lsb, loads, rho_ohm_cm=None, drive="INJ", node="MON"):
+    """In-phase voltage at `node` (V per A into `drive`) for a Gm one LSB above the null."""
+    above = guarded_response(y, ports, g1, r_term, gm_null * (1 + lsb), drive, loads, rho_ohm_cm)
+    return above[node].real
 
 
 def read_subcircuit(path, rho_ohm_cm):

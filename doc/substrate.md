@@ -13,8 +13,8 @@ region at (200, 150).
 
 | Contact | Geometry (um) |
 |---|---|
-| AGG | tap array 100 by 100 on the left edge, with a 40 by 40 clear hole centred at (75, 150) |
-| INJ | 10 by 10 tap in the centre of that hole, on the aggressor axis |
+| AGG | tap array 100 by 100 on the left edge, centred at (50, 150) |
+| INJ | two 20 by 20 taps centred at (200, 25) and (200, 275), joined, 125 either side of the centre on the line through VICT and MON |
 | FB | ring 2 wide, inner edge 12 from the centre |
 | SENSE | ring 2 wide, 24 outside FB (inner edge 38 from the centre) |
 | VICT, MON | 5 by 5 taps at (200, 142) and (200, 158), mirror images about the aggressor axis |
@@ -26,10 +26,29 @@ tied to VSS.
 
 The feedback ring sits tight around the victim and the sense ring well outside it. With
 the rings 2 um apart, as first planned, the feedback ring moves the sense ring almost as
-much as the victim, so no ring drive reaches a null (design_review.rst, S1). INJ sits in
-a clear hole of the aggressor array, at the place where the injector's null at MON
-matches the aggressor's null at VICT; inside a 10 um hole it was shunted by AGG, and
-outside the array its null moved by 8 %.
+much as the victim, so no ring drive reaches a null (design_review.rst, S1).
+
+INJ is placed for two things at once. Its null at MON must match the aggressor's null at
+VICT, and the injector's limited swing must move SENSE enough to give a calibration
+signal above the noise. One LSB at MON is the code step times the guard's own part of
+MON, which follows V(SENSE), so the signal is set by the tone at SENSE (at most 10 mV
+peak) and not by where INJ sits. What INJ's place sets is how much of the injector's
+swing reaches SENSE:
+
+| INJ (follower model, 50 ohm cm, coarse mesh) | V(SENSE)/V(INJ) | MON's null against VICT's |
+|---|---|---|
+| 10 by 10 in a 40 by 40 hole of AGG (first cut) | 0.35 % | -0.2 % |
+| 4 by 80 bar at x = 120 to 140, between AGG and the sense ring | 3.4 to 5.4 % | -12 to -24 % |
+| pair of 10 by 10 taps at (x, 150 +- 70) | 2.4 to 3.5 % | -6 to -12 % |
+| pair of 10 by 10 taps at (200, 150 +- 125) | 2.5 % | -0.1 % |
+
+In the hole, AGG takes most of INJ's current. A tap between AGG and the rings reaches
+SENSE well, but its field curves across the rings, so the sense ring collects more of it
+than a far source would and MON's null falls below VICT's. A pair of taps above and below
+the rings on the line through VICT and MON curves the field the other way, and at 125 um
+from the centre the two effects cancel. Near there the null moves by about 0.2 % per 5 um
+of spacing. The taps are 20 um square to halve INJ's resistance; the size moves the null
+by 0.05 %. With the aggressor's hole no longer needed, AGG is a full array.
 
 ## Method
 
@@ -56,9 +75,12 @@ open, from the committed network (tools/substrate.py, read back by `read_subcirc
 
 | rho_sub (ohm cm) | R_SS | R_FF | SENSE to FB | VICT to FB | VICT to SENSE | AGG to SENSE |
 |---|---|---|---|---|---|---|
-| 37.5 | 6.10 k | 10.0 k | 4.98 k | 8.19 k | 4.96 k | 4.66 k |
-| 50 | 8.13 k | 13.3 k | 6.64 k | 10.9 k | 6.62 k | 6.21 k |
+| 37.5 | 6.10 k | 10.0 k | 4.98 k | 8.18 k | 4.96 k | 4.65 k |
+| 50 | 8.13 k | 13.3 k | 6.64 k | 10.9 k | 6.61 k | 6.21 k |
 | 62.5 | 10.2 k | 16.7 k | 8.30 k | 13.6 k | 8.27 k | 7.76 k |
+
+INJ's own resistance is 8.86, 11.8 and 14.8 kohm, and its transfer resistance to SENSE
+4.51, 6.01 and 7.51 kohm.
 
 With the bench loads in place (AGG and VICT at 50 ohm, FB held by the ring driver), the
 sense stage sees about 3.2 kohm at 50 ohm cm.
@@ -68,8 +90,10 @@ sense stage sees about 3.2 kohm at 50 ohm cm.
 tests/test_substrate.py holds the sense ring at gm1 = 0.84 mS and drives the feedback
 ring to -A V(SENSE) through 670 ohm, the typical operating point of the isolation bench.
 The ring drive A that nulls VICT under AGG drive and the one that nulls MON under INJ
-drive differ by 0.19 %, 0.21 % and 0.23 % at 37.5, 50 and 62.5 ohm cm, against a quarter
-LSB of 0.53 %.
+drive differ by -0.135 %, -0.129 % and -0.125 % at 37.5, 50 and 62.5 ohm cm, against a
+quarter LSB of 0.53 %. The same test with the ring-referred transconductor (a current
+-Gm V(SENSE) into FB, terminated by 670 ohm) gives the same figures, so the agreement
+does not rest on how the core drives FB.
 
 ## P-well
 
