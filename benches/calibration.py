@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -264,6 +266,8 @@ def transient_results(folder, vdd, currents):
     found = measure.windows(time, table["v(int_rst)"], table["v(cal_en)"], half)
     if len(found) != WINDOWS:
         raise BenchError(f"{len(found)} integration windows, not {WINDOWS}")
+    # the demodulator's weight, +1 while DEMOD_PH is high; a tone of peak a in phase averages to 2a/pi
+    weighted = np.where(table["v(demod_ph)"] > half, 1.0, -1.0) * table["v(mon)"]
     trials = []
     for start, end in found:
         middle = (start + end) / 2
@@ -272,7 +276,9 @@ def transient_results(folder, vdd, currents):
         strobe = measure.crossing(time, table["v(comp_clk)"], half, after=start)
         held = 1e3 * (measure.value_at(time, table["v(xtg.outp)"], strobe) - measure.value_at(time, table["v(xtg.outn)"], strobe))
         decision = measure.value_at(time, table["v(comp_out)"], strobe + T_CLK - 1e-9) > half
-        trials.append((start, end, code, deviation, held, decision))
+        level = measure.window_mean(time, table["v(mon)"], start, strobe)
+        in_phase = np.pi / 2 * measure.window_mean(time, weighted, start, strobe)
+        trials.append((start, end, code, deviation, held, decision, level, in_phase))
     improvements = {}
     for name, frequency in TONES.items():
         periods = round(T_WINDOW * frequency)
@@ -298,9 +304,14 @@ def main():
         nodes, difference = same_draw(sweep_text, transient_text)
         t_rst, t_done, final, trials, improvements = transient_results(folder, vdd, currents)
         worst_tone, worst_db = measure.worst({name: value[0] for name, value in improvements.items()})
+        mon_step = measure.largest_step([trial[6] for trial in trials])
+        wrong = measure.wrong_decisions([(trial[2], trial[5]) for trial in trials], monitor)
     except (BenchError, measure.MeasureError, OSError) as error:
         print(f"calibration bench failed: {error}", file=sys.stderr)
         return 1
+    codes = [trial[2] for trial in trials]
+    # in-phase tone per code at MON with the injector running, from the windows' trial codes
+    lsb_uv = abs(np.polyfit(codes, [trial[7] for trial in trials], 1)[0]) * 1e6 if len(set(codes)) > 1 else float("nan")
     figures = {
         "code_error_lsb": abs(final - best),
         "time_us": (t_done - t_rst) * 1e6,
@@ -309,6 +320,9 @@ def main():
         "best_code": best,
         "mon_null_code": null,
         "i1_dev_pct": max(trial[3] for trial in trials),
+        "mon_step_uv": mon_step * 1e6,
+        "wrong_decisions": wrong,
+        "mon_lsb_uv": lsb_uv,
     }
     lines = [
         f"corner {os.environ.get('SIGNOFF_CORNER', '?')} seed {os.environ.get('SIGNOFF_SEED', '') or 'none'} vdd {vdd}",
@@ -320,7 +334,9 @@ def main():
     lines += [f"tone {name}: {db:.2f} dB (ac at the final code {ac[name][final]:.2f} dB), victim {vic:.4g} V, baseline {base:.4g} V"
               for name, (db, vic, base) in improvements.items()]
     lines += [f"window {start * 1e9:.1f} to {end * 1e9:.1f} ns: trial code {code}, M1 deviation {dev:.2f} %, "
-              f"OUTP-OUTN {held:.2f} mV at COMP_CLK, comp_out {int(keep)}" for start, end, code, dev, held, keep in trials]
+              f"OUTP-OUTN {held:.2f} mV at COMP_CLK, comp_out {int(keep)}, MON dc {level * 1e3:.4f} mV, "
+              f"MON in phase {in_phase * 1e6:.2f} uV, ac sweep predicts {int(monitor[code] > 0)}"
+              for start, end, code, dev, held, keep, level, in_phase in trials]
     lines += ["code |V(VICT)| |V(VICT2)| improvement_db " + " ".join(f"ac_{name}_db" for name in TONES) + " Re(V(MON))_per_1uA M1_ids"]
     lines += [f"{code} {victim[code]:.6g} {baseline[code]:.6g} {measure.improvement_db(victim[code], baseline[code]):.3f} "
               + " ".join(f"{ac[name][code]:.3f}" for name in TONES) + f" {monitor[code]:.6g} {currents[code]:.6g}" for code in range(CODES)]

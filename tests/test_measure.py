@@ -147,6 +147,64 @@ def test_deviation_pct():
         measure.deviation_pct(time, signal, 0.0, 4.0, 0.0)
 
 
+def test_window_mean():
+    time = np.linspace(0.0, 4.0, 401)
+    signal = 3.0 + np.sin(2 * np.pi * time)
+    assert measure.window_mean(time, signal, 1.0, 3.0) == pytest.approx(3.0, abs=1e-3)
+    assert measure.window_mean(time, signal, 0.0, 0.5) == pytest.approx(3.0 + 2 / np.pi, abs=1e-3)
+    assert measure.window_mean(time, 2 * time, 1.0, 3.0) == pytest.approx(4.0)
+    assert measure.window_mean(time, 2 * time, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_window_mean_outside_run():
+    time = np.linspace(0.0, 4.0, 9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time, 3.0, 5.0)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time, 2.0, 2.0)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, np.full(9, math.nan), 1.0, 2.0)
+
+
+def test_largest_step_both_orders():
+    assert measure.largest_step([0.0, 5.0, 2.0]) == pytest.approx(5.0)
+    assert measure.largest_step([2.0, 5.0, 0.0]) == pytest.approx(5.0)
+    assert measure.largest_step([1.0, -2.0, -1.0]) == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        measure.largest_step([1.0])
+    with pytest.raises(MeasureError):
+        measure.largest_step([1.0, math.nan])
+
+
+def test_null_position():
+    assert measure.null_position([3.0, 1.0, -1.0, -3.0]) == pytest.approx(1.5)
+    assert measure.null_position([-3.0, -1.0, 3.0, 5.0]) == pytest.approx(1.25)
+    assert measure.null_position([3.0, 1.0, 0.0, -3.0]) == pytest.approx(2.0)
+    assert measure.null_position([3.0, 2.0, 1.0]) is None
+    with pytest.raises(MeasureError):
+        measure.null_position([1.0, math.nan, -1.0])
+
+
+def test_wrong_decisions():
+    # sign change at code 2.5: codes 0 to 1 under-cancelled (keep), 4 and up over-cancelled
+    values = [5.0, 3.0, 1.0, -1.0, -3.0, -5.0]
+    assert measure.wrong_decisions([(0, True), (4, False), (1, True)], values) == 0
+    assert measure.wrong_decisions([(0, False), (4, True), (1, True)], values) == 2
+    # codes within one LSB of the null do not count either way
+    assert measure.wrong_decisions([(2, False), (3, True)], values) == 0
+    # a falling quantity reads the same sign convention
+    assert measure.wrong_decisions([(5, True)], [-v for v in values]) == 0
+    # no sign change: every trial counts
+    assert measure.wrong_decisions([(2, False)], [3.0, 2.0, 1.0]) == 1
+
+
+def test_wrong_decisions_garbled():
+    with pytest.raises(MeasureError):
+        measure.wrong_decisions([(7, True)], [1.0, -1.0])
+    with pytest.raises(MeasureError):
+        measure.wrong_decisions([(0, True)], [1.0, math.nan, -1.0])
+
+
 # TONES
 
 def tones(time):

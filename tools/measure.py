@@ -171,6 +171,64 @@ def deviation_pct(time, signal, start, end, reference):
     return float(100 * np.max(np.abs(signal[inside] - reference)) / abs(reference))
 
 
+def window_mean(time, signal, start, end):
+    """The mean of the signal over [start, end], by the trapezoid rule on the interpolated signal."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    if not end > start or not time[0] <= start or end > time[-1]:
+        raise MeasureError(f"the window {start} to {end} is empty or outside the run {time[0]} to {time[-1]}")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(grid, time, signal)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"values in the window {start} to {end} are not finite")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (end - start))
+
+
+def largest_step(values):
+    """The largest magnitude of the change between consecutive values."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"values are not a list of two or more finite numbers: {values!r}")
+    return float(np.max(np.abs(np.diff(values))))
+
+
+def null_position(values):
+    """The fractional code where a quantity that falls or rises with the code changes sign.
+
+    Linear between the two codes around the sign change; of several, the one nearest to a zero
+    (as null_code). Without a sign change, None.
+    """
+    values = np.asarray(values, dtype=float)
+    null = null_code(values)
+    neighbours = [code for code in (null - 1, null + 1) if 0 <= code < values.size]
+    crossings = [code for code in neighbours if values[code] * values[null] <= 0]
+    if values[null] == 0:
+        return float(null)
+    if not crossings:
+        return None
+    other = min(crossings, key=lambda code: abs(values[code]))
+    return float(null + (other - null) * values[null] / (values[null] - values[other]))
+
+
+def wrong_decisions(trials, values, margin=1.0):
+    """Count of (code, keep) trials whose decision is not the sign of values[code].
+
+    keep is True for a positive residual (under-cancellation). Only trials at least `margin`
+    codes from the sign change of values count; without a sign change every trial counts.
+    """
+    values = np.asarray(values, dtype=float)
+    null = null_position(values)
+    count = 0
+    for code, keep in trials:
+        if not isinstance(code, (int, np.integer)) or not 0 <= code < values.size:
+            raise MeasureError(f"trial code {code!r} is not one of the {values.size} codes")
+        if null is not None and abs(code - null) < margin:
+            continue
+        if bool(keep) != (values[code] > 0):
+            count += 1
+    return count
+
+
 # TONES
 
 def tone_phasor(time, signal, frequency, start, periods, points_per_period=200):
