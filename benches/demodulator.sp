@@ -1,4 +1,5 @@
 * demodulator bench: one reset and integration window, +50 uV and -50 uV in-phase tone
+* 50 uV is half an LSB at MON with the injector running (noise bench at tt: one LSB is 100 uV)
 * MON: 0.1 V dc plus 12.5 MHz sine (peak at mid DEMOD_PH high) through 40 kohm
 * timing: CAL_EN up at 20 ns, INT_RST high until 420 ns, integrate 420-580 ns, COMP_CLK and INT_RST at 580 ns
 * StrongARM as load; supply current of the +50 uV demodulator while integrating and before CAL_EN
@@ -49,6 +50,9 @@ end
 let demod_pos_mv = 1e3*(vp1 - vn1)
 let demod_neg_mv = 1e3*(vp2 - vn2)
 let demod_cm_v = 0.25*(vp1 + vn1 + vp2 + vn2)
+* the smaller output for half an LSB, and the static offset referred to MON
+let demod_half_lsb_mv = min(demod_pos_mv, -demod_neg_mv)
+let offset_mon_uv = abs(50*(demod_pos_mv + demod_neg_mv)/(demod_pos_mv - demod_neg_mv))
 let idd_on_ua = 1e6*qon/160e-9
 let idd_off_na = 1e9*qoff/16e-9
 let vhalf = 0.5*v(vdd)[0]
@@ -59,6 +63,8 @@ end
 echo "demod_pos_mv = $&demod_pos_mv"
 echo "demod_neg_mv = $&demod_neg_mv"
 echo "demod_cm_v = $&demod_cm_v"
+echo "demod_half_lsb_mv = $&demod_half_lsb_mv"
+echo "offset_mon_uv = $&offset_mon_uv"
 echo "decisions_ok = $&decisions_ok"
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_na = $&idd_off_na"

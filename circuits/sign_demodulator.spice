@@ -79,8 +79,8 @@ XB13 XR RCM VDD VDD sg13_lv_pmos w=1u l=0.5u ; quarter-size trim, diode as in au
 XB21 XR VBP VDD VDD sg13_lv_pmos w=1.2u l=1u ; quarter-size main load
 XB14 RCM VSS cap_cmim w=18u l=18u ; 0.5 pF reset level hold
 * REF FILTER
-XF1 MON REF VSS rhigh w=0.5u l=135u ; 400k, 2 MHz corner, 9% load on MON, settles 5 tau before first window
-XF2 REF VSS cap_cmim w=10u l=10u ; 0.15 pF filter capacitor, 2.8% in-phase tone on REF
+XF1 MON REF VSS rhigh w=0.5u l=67.5u ; 200k, with the pair's gate 80 ns at slow, so REF has settled by the first window
+XF2 REF VSS cap_cmim w=11.8u l=11.8u ; 0.21 pF, keeps R C^2 and so about the same noise on REF at the tone
 XF3 MON BYPS REF VSS sg13_lv_nmos w=0.15u l=0.13u ; REF tied to MON while the pair starts, minimum size
 XF4 ENB ENBD VSS rhigh w=0.5u l=135u ; 400k with 0.3 pF, release 0.1 us after enable
 XF5 ENBD VSS cap_cmim w=14u l=14u ; 0.3 pF release delay

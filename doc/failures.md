@@ -135,6 +135,53 @@ transient's session. Fix: two sessions from one deck, with the same header, seed
 netlist, and an operating-point fingerprint (about 160 node voltages within 0.5 mV)
 that fails the run when the two do not hold the same mismatch draw.
 
+**Calibration signal below the decision noise (tt).** The noise bench (benches/noise.sp)
+put one LSB of in-phase tone at MON at 29 uV with the injector running, against 101 uV of
+decision noise in one 160 ns window, a ratio of 0.29. INJ sat in a hole of the aggressor
+array, which took most of its current: SENSE carried 1.4 mV of tone for the injector's
+whole swing. The noise splits into MON's tap (about 40 % of the power, mostly the branch
+from FB), the guard's own noise reaching MON through FB (about 20 %), REF's 400 kohm
+(14 %) and the demodulator's pair and sinks (14 %). Fix: INJ as a pair of taps 125 um
+above and below the rings (doc/substrate.md), which raised one LSB to 135 uV with 6.9 mV
+at SENSE, a ratio of 1.33, with the nulls still within 0.14 %.
+
+**Decision noise ratio capped by the code step (open).** One LSB at MON is the code step
+times the guard's part of MON, which follows V(SENSE). With the committed core's step of
+2.2 % it is about 0.02 times the tone at SENSE at every INJ place, so even 10 mV at
+SENSE would give about 200 uV against 100 uV of noise. Since SENSE's load moves with the
+committed core's M1 current, the tone must stay near 5 mV at tt to hold 10 mV at fast,
+and the ratio is about 1 at tt. The ratio of 3 needs a step near 4.5 % (the ratio-based
+core's) with SENSE's load held over the corners, and a longer window or less noise from
+REF and the demodulator.
+
+**Injector taps between the aggressor and the rings.** A single tap or bar between AGG
+and the sense ring gave 10 to 15 times more tone at SENSE per volt at INJ, but MON's null
+fell 12 to 24 % below VICT's (coarse-mesh solver runs), because the field of a near source
+curves across the rings. A fixed code offset could not follow it, since a ratio offset is
+a different number of codes at each null code. Fix: the pair of taps on the line through
+VICT and MON, whose curvature cancels that of the axis.
+
+**Injector taps blocked from the p-well.** With the p-well blocked 10 um around each
+injector tap and a 1 kohm per square sheet elsewhere, MON's null moved 11 % from VICT's,
+because the aggressor's current spread through the sheet and the injector's did not. Fix:
+the injector taps stay in p-well like the aggressor's; the nulls then agree within 0.3 %
+with the sheet.
+
+**Injector tone above 10 mV at SENSE (fast).** With the pair of taps and 18 uA steered,
+SENSE carried 6.9 mV of tone at tt but 12.2 mV at fast, where the committed core's M1
+runs at 27 uA and loads SENSE less. The injector's own tone hardly moves (21.8 and 23.0 uA
+at tt and fast). Fix: 13.5 uA steered (16.3 uA of tone at tt), which gives 5.1 and 9.0 mV
+at tt and fast, and one LSB of 100 uV at tt (ratio 0.96).
+
+**Demodulator offset in the first window (slow).** The demodulator bench read +50 uV as
+2.3 mV and -50 uV as -10.9 mV at slow, a static offset of 33 uV at MON. REF had not
+settled: with the pair's gate on it, REF's low-pass was 400 kohm and about 0.35 pF, about
+190 ns at slow, so MON - REF still drifted by 40 uV across the window after the bypass
+released, and a drift is not chopped away. Halving R alone (0.3 pF) gave 21 uV at slow
+but 20 uV at tt. Fix: 200 kohm and 0.21 pF, which keeps R C^2 of the capacitor and about
+the same noise on REF at the tone. The offset is then 10.9, 2.0 and 0.4 uV at slow, tt and
+fast, and half an LSB gives 5.3, 6.8 and 4.4 mV.
+
 ## Blocks
 
 - **Comparator offset of 3 to 4 mV.** The input pair ran in strong inversion with little

@@ -99,16 +99,22 @@ does not rest on how the core drives FB.
 
 The kit documents no p-well sheet resistance, and the network leaves the p-well out. The
 integration rule is a p-well block over the guard area, from the centre to 12 um beyond
-the sense ring, and over the hole around INJ (substrate/geometry.toml, `[pwell]`).
-The solver takes a p-well sheet outside the blocked areas (`pwell.sheet_ohm_sq`). Runs
-with 1 kohm per square and a coarser mesh (1 um cells at the edges) gave:
+the sense ring (substrate/geometry.toml, `[pwell]`). The injector taps stay in p-well, as
+the aggressor's taps do. The solver takes a p-well sheet outside the blocked areas
+(`pwell.sheet_ohm_sq`). Runs with 1 kohm per square and a coarser mesh (1 um cells at the
+edges), with R_SS taken with TAP as ground and FB open, and the nulls from the follower
+model of the null test (the transconductor model gives the same to 0.01 %):
 
-- with p-well everywhere outside a moat that leaves the victim island in p-well, R_SS
-  (FB open) fell to 0.55 kohm and the feedback ring was tied to the 50 ohm VICT load;
-- with the whole guard area blocked as above, R_SS (FB open) fell from 3.7 to 2.2 kohm,
-  and the ring drive that nulls MON under INJ drive moved 23 % away from the one that nulls
-  VICT under AGG drive (0.2 % without the sheet), because the aggressor's current then
-  returns through the p-well sheet and the injector's does not.
+| P-well | R_SS (other ports open) | R_SS (AGG, VICT at 50 ohm) | MON's null against VICT's |
+|---|---|---|---|
+| none (bench network) | 8.01 k | 3.76 k | -0.12 % |
+| outside the guard block (integration rule) | 2.61 k | 2.29 k | +0.31 % |
+| outside the guard block and 10 um blocks around the injector taps | 2.64 k | 2.29 k | +11.2 % |
+| everywhere outside a moat from 2 um inside FB to 12 um beyond SENSE, victim island in p-well | 1.74 k | 1.29 k | +31.2 % |
 
-The second point is open and listed in signoff/pending: on silicon with a p-well sheet of
-that order, the calibration would miss the victim's best code by several codes.
+A p-well sheet carries the aggressor's current round the guard block. When the injector
+taps are blocked from it, the injector's current does not take that path and the two nulls
+part by 11 %. With the taps in p-well, the nulls stay within a quarter LSB (0.53 %) of
+each other with or without the sheet. The sheet still lowers R_SS from 3.8 to 2.3 kohm
+with the bench loads, which the guard core's sizing does not yet cover, so the sheet stays
+listed in signoff/pending. A victim island in p-well ties MON and VICT to FB and is not usable.
