@@ -51,10 +51,11 @@ named here exists and runs in CI. Rows marked open are listed in signoff/pending
      - The search nulls MON, the best code nulls VICT; with MON beside VICT the search
        lands 2 to 4 LSB low.
      - major
-     - VICT and MON are mirror images about the aggressor axis, INJ sits on that axis,
-       REF is a low-pass of MON inside the demodulator.
-     - tests/test_substrate.py null test (0.2 % against a quarter LSB of 0.53 %);
-       calibration bench: mon_null_code
+     - VICT and MON are mirror images about the aggressor axis, INJ is a pair of taps
+       placed so that its null matches the aggressor's, REF is a low-pass of MON inside
+       the demodulator.
+     - tests/test_substrate.py null test (0.14 % against a quarter LSB of 0.53 %, with a
+       follower or a transconductor driving FB); calibration bench: mon_null_code
    * - R6
      - Drain-switched units change the capacitive share with the code, and P is a
        1.6 to 3 GHz pole.
@@ -91,16 +92,17 @@ named here exists and runs in CI. Rows marked open are listed in signoff/pending
      - P-well between the rings ties them together and pulls R_SS down, while the bench
        network has none.
      - major
-     - Integration rule: p-well blocked over the guard area and around INJ. Open: with
-       1 kohm per square outside the block, INJ's null moves 23 % from VICT's.
+     - Integration rule: p-well blocked over the guard area, INJ's taps in p-well like
+       AGG's, so the nulls agree within 0.31 % with 1 kohm per square. Open: the sheet
+       still lowers R_SS from 3.8 to 2.3 kohm.
      - open, in signoff/pending; doc/substrate.md gives the runs
    * - S3
      - INJ inside the aggressor array is shunted by its 50 ohm source, and the step per
        LSB at MON is below the monitor's thermal noise.
      - major
-     - INJ in a 40 um clear hole of the array (doc/failures.md gives the solver runs).
-       The decision-noise budget from .noise is not built yet.
-     - null test; open (noise budget) in signoff/pending
+     - INJ as a pair of taps 125 um above and below the rings, clear of the array
+       (doc/substrate.md gives the solver runs).
+     - null test; noise bench (decision_snr, open in signoff/pending)
 
    * - C1
      - FB's drive is a small difference of large currents, and I1 comes from a replica
@@ -136,14 +138,21 @@ named here exists and runs in CI. Rows marked open are listed in signoff/pending
    * - C6
      - About 10 uV per half LSB at MON, below the decision noise.
      - blocker
-     - Open.
-     - decision_noise in signoff/pending
+     - INJ moved so that the injector's swing reaches SENSE (one LSB 100 uV at tt
+       against 104 uV of decision noise), the injector held to 10 mV at SENSE at fast,
+       and REF's filter settled by the first window. Open: with the committed core's
+       2.2 % step one LSB is about 0.02 times the tone at SENSE, so the ratio of 3 needs
+       the ratio-based core's step and a steadier SENSE load.
+     - noise bench: snr_lsb, lsb_signal_uv, decision_noise_uv (row decision_snr);
+       demodulator bench: demod_half_lsb_mv, offset_mon_uv (rows demodulator_half_lsb,
+       demodulator_offset)
    * - C7
      - MON's DC moves with every code and drifts through each window.
      - blocker
      - Open. In the ratio-based core XD is a low-pass of X referred to FB, so every
        unit carries the same DC at every code by construction.
-     - calibration_accuracy and calibration_mismatch; open in signoff/pending
+     - calibration bench: mon_step_uv and wrong_decisions; calibration_accuracy and
+       calibration_mismatch; open in signoff/pending
 
 Review of the follower core
 ---------------------------

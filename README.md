@@ -7,23 +7,23 @@ measures it. An inverting mirror and a 5-bit binary-weighted code array turn tha
 into a voltage at node X, whose load (diode-connected M5 and M6, with the triode MR
 placing a zero near the mirror's pole) sets the gain. A source follower drives the inner
 feedback ring with the inverted noise, so the noise cancels at the victim. At power-up a
-successive-approximation search injects a 12.5 MHz tone near the aggressor, reads the
-sign of the residual at a monitor tap with a synchronous demodulator and a StrongARM
-comparator, and sets the code.
+successive-approximation search injects a 12.5 MHz tone from a pair of taps beside the
+rings, reads the sign of the residual at a monitor tap with a synchronous demodulator and
+a StrongARM comparator, and sets the code.
 
 The substrate and rings are modelled by a bench RC network that the project derives
 from a documented geometry (doc/substrate.md). The baseline is the same network with
 both rings tied to VSS.
 
 ```
- AGG array, INJ tap ~~~> [ SENSE ring ] ~~~~~~~~~~~~~~~ [ FB ring ] ~~~> VICT tap, MON tap
+ AGG array, INJ taps ~~> [ SENSE ring ] ~~~~~~~~~~~~~~~ [ FB ring ] ~~~> VICT tap, MON tap
                               |                              ^
                          M1 common gate                      | follower MF
                               v                              |
    VDD-M2 --> P --M3/M4 and code array (k = 1.3 + 0.045 N)--> X (M5 via MR, M6, MPX)
                                                 ^ CODE[4:0]
    IREF -> bias_tree -> VB1, VBP, VMR; VBD, VBI gated by CAL_EN
-   INJ tap <-MIM- cal_injector <- INJ_PH
+   INJ taps <-MIM- cal_injector <- INJ_PH
    MON tap -> sign_demodulator (REF = low-passed MON) -> strongarm -> COMP_OUT -> cal_sar
    cal_sar (SystemVerilog, 50 MHz CLK) -> CODE[4:0], INJ_PH, DEMOD_PH, INT_RST, COMP_CLK, CAL_EN, DONE
 ```
@@ -51,7 +51,7 @@ stretch rows gate nothing.
 | headroom, slow | at least 30 mV | no figure (slow) | | open |
 | power, tt | at most 3.6 mW | | 0.59 mW | met |
 | model_agreement, logic_bench, logic_reset, flow rows | | | | not built |
-| comparator_offset (project row), 10 samples at tt | at most 1.38 mV sigma | | 1.07 mV | met |
+| comparator_offset (project row), 10 samples at tt | at most 1.35 mV sigma | | 1.07 mV | met |
 | demodulator_sign (project row) | at least 1 | 1 | 1 | met at every corner |
 | injector_tone (project row) | at least 15 uA | 19.8 uA (slow) | | met at every corner |
 
