@@ -120,8 +120,10 @@ let lsb_signal_uv[0] = 1e6*abs(demod[1] - demod[0])
 let sense_tone_mv[0] = 1e3*vecmax(sense_tone)
 
 * DECISION NOISE
-* An estimate from .noise. The demodulator is held in reset, where its loads are diodes, and
-* its noise currents meet the pair's signal current at E1 and E2 as they do while integrating.
+* An estimate from .noise. The network's resistors and the kit's rppd and rhigh make
+* thermal noise here (each read 4kTR alone). The demodulator is held in reset, where its
+* loads are diodes, and its noise currents meet the pair's signal current at E1 and E2 as
+* they do while integrating.
 * Window to bandwidth: a window of T = 160 ns (8 cycles) weighted +1 and -1 on the tone phase
 * has odd harmonics 4/(pi (2k+1)) at (2k+1) 12.5 MHz, and a density S there counts over
 * 1/T = 6.25 MHz, so that referred to an in-phase tone at MON the variance is the sum over k

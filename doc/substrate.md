@@ -46,15 +46,17 @@ In the hole, AGG takes most of INJ's current. A tap between AGG and the rings re
 SENSE well, but its field curves across the rings, so the sense ring collects more of it
 than a far source would and MON's null falls below VICT's. A pair of taps above and below
 the rings on the line through VICT and MON curves the field the other way, and at 125 um
-from the centre the two effects cancel. Near there the null moves by about 0.2 % per 5 um
-of spacing. The taps are 20 um square to halve INJ's resistance; the size moves the null
-by 0.05 %. With the aggressor's hole no longer needed, AGG is a full array.
+from the centre the two effects cancel. Near there the null moves by 0.2 to 0.3 % per
+5 um of spacing. The taps are 20 um square to halve INJ's resistance; the size moves the
+null by 0.05 %. With the aggressor's hole no longer needed, AGG is a full array. The taps
+sit 15 um from the block's floating sides, so the match holds for the block as drawn, and
+a larger block needs the spacing solved again.
 
 ## Method
 
 The block is meshed with a tensor grid that has a line on every contact edge, 0.5 um
 cells at the edges and cells growing by 1.35 up to 12 um away from them, and 26 layers
-growing from 0.5 um at the surface (224 by 159 by 26 nodes). Each node's control volume
+growing from 0.5 um at the surface (191 by 196 by 26 nodes). Each node's control volume
 gives the conductances to its neighbours, the surface nodes inside a contact are merged
 into one node, and the network is reduced onto the contacts (Kron reduction, with an
 algebraic multigrid solve for each contact). Rows of the result sum to zero because the
