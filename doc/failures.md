@@ -182,6 +182,13 @@ but 20 uV at tt. Fix: 200 kohm and 0.21 pF, which keeps R C^2 of the capacitor a
 the same noise on REF at the tone. The offset is then 10.9, 2.0 and 0.4 uV at slow, tt and
 fast, and half an LSB gives 5.3, 6.8 and 4.4 mV.
 
+**Decision noise at slow (open).** The noise bench at slow gives 178 uV of decision noise
+(60 nV per root Hz at MON, against 26 at tt). At code 0, where the slow corner's null
+sits, 82 % of MON's noise power at 12.5 MHz comes from the gate switches XSD0 to XSD4,
+which tie the unselected unit gates to PD: at 1.08 V and -20 C they are barely on, and
+their channel noise on the unit gates reaches FB through the array's gm. This belongs to
+the guard core and is left to its redesign.
+
 ## Blocks
 
 - **Comparator offset of 3 to 4 mV.** The input pair ran in strong inversion with little
