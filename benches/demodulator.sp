@@ -1,5 +1,5 @@
 * demodulator bench: one reset and integration window, +50 uV and -50 uV in-phase tone
-* 50 uV is half an LSB at MON with the injector running (noise bench at tt: one LSB is 100 uV)
+* 50 uV is a little under half an LSB at MON with the injector running (noise bench at tt: one LSB is 113 uV)
 * MON: 0.1 V dc plus 12.5 MHz sine (peak at mid DEMOD_PH high) through 40 kohm
 * timing: CAL_EN up at 20 ns, INT_RST high until 420 ns, integrate 420-580 ns, COMP_CLK and INT_RST at 580 ns
 * StrongARM as load; supply current of the +50 uV demodulator while integrating and before CAL_EN

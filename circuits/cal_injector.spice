@@ -24,11 +24,11 @@ XB5 VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; pmos bias off when disabled
 XB6 VBN VBP VDD VDD sg13_lv_pmos w=12u l=1u ng=2 ; 10 uA for the sink diode
 XB7 VBN VBN VSS VSS sg13_lv_nmos w=6u l=1u ; low density nmos diode, 0.1 V saturation
 * SOURCE
-XP1 PD VBP VDD VDD sg13_lv_pmos w=16.2u l=1u ng=3 ; 13.5 uA, 1.35x diode, keeps SENSE under 10 mV at fast
+XP1 PD VBP VDD VDD sg13_lv_pmos w=16.8u l=1u ng=3 ; 14 uA, 1.4x diode, keeps SENSE under 10 mV at fast
 XP2 X PHX PD VDD sg13_lv_pmos w=4u l=0.13u ; into INJ while INJ_PH high, 20 mV drop
 XP3 VSS PH PD VDD sg13_lv_pmos w=4u l=0.13u ; dummy path while INJ_PH low
 * SINK
-XN1 ND VBN VSS VSS sg13_lv_nmos w=8.1u l=1u ng=2 ; 13.5 uA, 1.35x diode, matched to source
+XN1 ND VBN VSS VSS sg13_lv_nmos w=8.4u l=1u ng=2 ; 14 uA, 1.4x diode, matched to source
 XN2 X PHX ND VSS sg13_lv_nmos w=2u l=0.13u ; out of INJ while INJ_PH low, 20 mV drop
 XN3 VDD PH ND VSS sg13_lv_nmos w=2u l=0.13u ; dummy path while INJ_PH high
 * MID LEVEL

@@ -138,7 +138,7 @@ named here exists and runs in CI. Rows marked open are listed in signoff/pending
    * - C6
      - About 10 uV per half LSB at MON, below the decision noise.
      - blocker
-     - INJ moved so that the injector's swing reaches SENSE (one LSB 100 uV at tt
+     - INJ moved so that the injector's swing reaches SENSE (one LSB 113 uV at tt
        against 104 uV of decision noise), the injector held to 10 mV at SENSE at fast,
        and REF's filter settled by the first window. Open: with the committed core's
        2.2 % step one LSB is about 0.02 times the tone at SENSE, so the ratio of 3 needs

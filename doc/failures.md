@@ -170,8 +170,8 @@ with the sheet.
 **Injector tone above 10 mV at SENSE (fast).** With the pair of taps and 18 uA steered,
 SENSE carried 6.9 mV of tone at tt but 12.2 mV at fast, where the committed core's M1
 runs at 27 uA and loads SENSE less. The injector's own tone hardly moves (21.8 and 23.0 uA
-at tt and fast). Fix: 13.5 uA steered (16.3 uA of tone at tt), which gives 5.1 and 9.0 mV
-at tt and fast, and one LSB of 100 uV at tt (ratio 0.96).
+at tt and fast). Fix: 14 uA steered (15.3 uA of tone at slow, the injector row's least),
+which gives 5.3 and 9.4 mV at tt and fast, and one LSB of 113 uV at tt (ratio 1.08).
 
 **Demodulator offset in the first window (slow).** The demodulator bench read +50 uV as
 2.3 mV and -50 uV as -10.9 mV at slow, a static offset of 33 uV at MON. REF had not
