@@ -42,7 +42,7 @@ typical: rtl
 
 # CROSSINGS
 # Shortest bench of each block at the crossings of the ranges, once, outside CI.
-crossings: rtl
+crossings: rtl layout
 	-signoff run crossings/tether_guard_crossings.toml
 
 # TESTS AND SIGN-OFF

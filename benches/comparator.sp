@@ -7,7 +7,7 @@ VDIF vd 0 dc 0
 EP inp cm vd 0 0.5
 EN inn cm vd 0 -0.5
 VCLK clk 0 pulse(0 {vdd} 1.95n 50p 50p 7.95n 12n)
-XDUT vdd vss inp inn clk out strongarm
+XDUT vdd vss inp inn clk vdd out strongarm
 CL out 0 5f
 .option method=gear reltol=1e-4
 .control

@@ -18,8 +18,8 @@ RMP monsp monp 40k
 RMN monsn monn 40k
 XDP vddp vss monp ph rst en vbd outp1 outn1 sign_demodulator
 XDN vdd vss monn ph rst en vbd outp2 outn2 sign_demodulator
-XCP vdd vss outp1 outn1 ck cop strongarm
-XCN vdd vss outp2 outn2 ck con strongarm
+XCP vdd vss outp1 outn1 ck vdd cop strongarm
+XCN vdd vss outp2 outn2 ck vdd con strongarm
 CLP cop 0 5f
 CLN con 0 5f
 .option method=gear reltol=1e-4

@@ -96,6 +96,14 @@ XQ12 X PREB VMID VDD sg13_lv_pmos w=8u l=0.13u ; pmos half of precharge switch
 XC1 X INJ cap_cmim w=51.6u l=51.6u ; 4 pF, 3.2 k at 12.5 MHz, 80 ns settling into 20k, bottom plate on the tap
 * HOLD
 XH1 X ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ; holds cap node low while disabled
+* IDLE LEVELS
+* The source node and the mid-level inverter's PMOS side go to VSS, not VDD, because
+* VMID sits at VSS through XD1 while disabled and a high VMP would draw current there.
+XOPD PD ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down, off while injecting
+XOMP VMP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
+XOMP2 VMP2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
+XOMN VMN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
+XOMN2 VMN2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 * WIRES
 Xwires VSS X PD ND VBP VBN VMID PHX PH cal_injector_wires ; estimated route loads
 .ends cal_injector

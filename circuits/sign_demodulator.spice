@@ -151,10 +151,16 @@ XK1 OUTP VSS cap_cmim w=6u l=6u ; 55 fF, sets gain with comparator load
 XK2 OUTN VSS cap_cmim w=6u l=6u ; 55 fF, matched
 * WIRES
 * IDLE LEVELS
-* Held at VSS while CAL_EN is low, so no node of the idle block is left to leakage.
+* Held at a rail while CAL_EN is low, so no node of the idle block is left to leakage.
+* The PMOS side is held high and the rest low, so no idle path carries current.
 XOP OUTP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down, off while calibrating
 XON OUTN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 XOR RCM ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
+XOT TS ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down, pair off with its gates near MON
+XOD1 D1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
+XOD2 D2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
+XOX1 X1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; idle pull-up of the load node
+XOX2 X2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; idle pull-up of the load node
 Xwires VSS D1 D2 E1 E2 OUTP OUTN TS REF PHAF PHBF sign_demodulator_wires ; estimated route loads
 .ends sign_demodulator
 .include wires/sign_demodulator_wires.spice

@@ -1,4 +1,4 @@
-.subckt strongarm VDD VSS INP INN COMP_CLK COMP_OUT
+.subckt strongarm VDD VSS INP INN COMP_CLK CAL_EN COMP_OUT
 * CLOCK INPUT
 XMC1 CLKB COMP_CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ; input inverter, 2x to drive the tail
 XMC2 CLKB COMP_CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ; 2x for balanced edges
@@ -35,6 +35,11 @@ XS5 QB O1B VDD VDD sg13_lv_pmos w=1u l=0.13u ; nand reset side pull-up
 XS6 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u ; nand reset side pull-up
 XS7 QB O1B S2 VSS sg13_lv_nmos w=1u l=0.13u ; 2x for two-high stack, resets on INN above INP
 XS8 S2 Q VSS VSS sg13_lv_nmos w=1u l=0.13u ; 2x for two-high stack
+* LATCH RESET
+* The SR latch is cleared while CAL_EN is low, so it never starts or idles in between.
+XE1 ENB CAL_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; enable inverter
+XE2 ENB CAL_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ; enable inverter
+XRQ Q ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ; overpowers XS2 to clear Q while idle
 * OUTPUT DRIVER
 XO1 COMP_OUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u ; drives adc bridge and wire
 XO2 COMP_OUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u ; 2x for balanced edges

@@ -189,6 +189,24 @@ which tie the unselected unit gates to PD: at 1.08 V and -20 C they are barely o
 their channel noise on the unit gates reaches FB through the array's gm. This belongs to
 the guard core and is left to its redesign.
 
+## Layout and benches
+
+**Wiring on P and X five times the estimate.** Magic's extraction of the drawn core gives
+24.6 fF on P and 24.3 fF on X against the 5 fF of each estimated for the schematic, and
+the code lines G0 to G4 (8 to 32 fF) hang on P through their switches. At tt the 300 MHz
+phase at code 28 went from -10.2 to -18.8 deg and the isolation bench fell from 14.0 to
+12.2 dB (signoff sim, isolation, schematic against extracted core). Not mended: the
+switches beside the array and a narrower wiring channel are left for the next core's
+layout (doc/design_review.rst, D3).
+
+**Headroom reference within the transient's error.** The headroom bench took its
+small-signal figure from its smallest-drive transient, which read 10.65 dB at tt against
+12.67 dB from ac at the same code and frequency. The circuit drifts from its operating
+point through the first tens of ns, and at 1 mV at SENSE that drift is as large as the
+residual tone at VICT. Fix: the reference comes from ac, and a run without drive is
+subtracted from every transient before the tone is demodulated. The smallest drive then
+lies 0.008 dB from ac (headroom bench, tt, schematic).
+
 ## Blocks
 
 - **Comparator offset of 3 to 4 mV.** The input pair ran in strong inversion with little
@@ -210,9 +228,17 @@ the guard core and is left to its redesign.
 - **Injector idle current of 0.8 to 1.7 uA.** Its phase logic kept switching while
   disabled. Fix: the logic is gated by CAL_EN.
 
-**Operating point failed at the slow corner.** With CAL_EN low, the idle injector's
-counter and a few demodulator nodes are held only by leakage, and the spot bench's
+**Operating point failed at the slow corner (open).** With CAL_EN low, the idle injector's
+counter and a few demodulator nodes were held only by leakage, and the spot bench's
 operating points at slow, with mismatch, failed after gmin and source stepping (about
-20 minutes of CPU each). Pull-downs on the demodulator's outputs and reset level while
-idle were not enough. Fix for now: the benches run with rshunt = 1e9 (1 nA per volt),
-and tying every idle node stays in signoff/pending.
+20 minutes of CPU each). The idle nodes are now tied to a rail (the demodulator's tail,
+pair drains and load nodes, the injector's source node and mid-level inverter, and the
+comparator's SR latch, which is cleared while CAL_EN is low so that the operating point
+cannot settle it half-way). Without rshunt the spot bench at slow still failed in
+samples 1, 2 and 3 of 3. In sample 1 a 10 pS shunt on any one node of the injector's
+stopped counter (CK, or one of the TSPC nodes TA2, TB2, TC1, TD3, TE3, TQB2, PG1) was
+enough, although each of those nodes sits at a rail in the converged solution. A global
+gmin of 1e-11, more iterations (itl1 1000) and more gmin and source steps were not. So
+this is a Newton path through the stopped counter, not a floating node. The benches keep
+rshunt = 1e9 until the counter gets a static clear that holds every stage.
+
