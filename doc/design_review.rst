@@ -149,8 +149,10 @@ named here exists and runs in CI. Rows marked open are listed in signoff/pending
    * - C7
      - MON's DC moves with every code and drifts through each window.
      - blocker
-     - Open. In the ratio-based core XD is a low-pass of X referred to FB, so every
-       unit carries the same DC at every code by construction.
+     - Open. At tt MON's DC steps by up to 69.5 uV between trial codes against 53 uV of
+       half-LSB tone, and no window decided against the ac sweep's sign (calibration
+       bench, extracted core). In the ratio-based core XD is a low-pass of X referred to
+       FB, so every unit carries the same DC at every code by construction.
      - calibration bench: mon_step_uv and wrong_decisions; calibration_accuracy and
        calibration_mismatch; open in signoff/pending
 
