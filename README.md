@@ -61,6 +61,18 @@ fast corners are open (doc/failures.md). The calibration bench takes 255 s of CP
 278 s at slow and 247 s at fast, in two ngspice sessions of one circuit.
 
 
+## Layout
+
+guard_core is drawn by layout/guard_core.py, a short klayout.db script with the kit's
+PCells: a PMOS row over an NMOS row with a Metal3 wiring channel between them, M3 and M4
+interleaved in one row of fingers, and the M7 array in a common centroid (LSB at the
+centre) ringed by dummy units tied to VSS. Every port is labelled on metal. The core is
+69.4 um by 40.0 um (2772 um2). signoff/guard_core.toml runs the kit's KLayout DRC, LVS
+(Magic extraction, netgen) and the core's own bench, and `make magic-drc` runs Magic's
+DRC. The other blocks stay schematic.
+
+![guard_core](doc/guard_core.png)
+
 ## Set-up
 
 The project needs ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command
@@ -72,8 +84,13 @@ in signoff/pending failed. Python packages: `python3 -m pip install -r requireme
 - `make check` runs the project's tests and then `signoff run` on each configuration in
   signoff/. CI runs it through `.ci/run`, which first installs what it uses.
 
-Other targets: `make rtl` builds the co-simulated logic, and `make substrate` rewrites the
-bench substrate network from its geometry (about a minute).
+Other targets: `make rtl` builds the co-simulated logic, `make layout` draws guard_core
+into build/layout/, `make magic-drc` checks it in Magic, `make picture` renders
+doc/guard_core.png, `make crossings` runs the crossing corners once, and `make substrate`
+rewrites the bench substrate network from its geometry (about a minute).
+
+The layout needs KLayout 0.30 (its `klayout` binary runs the kit's PCells) and Magic 8.3
+with the kit's setup.
 
 ## Pins
 
@@ -92,11 +109,13 @@ bench substrate network from its geometry (about a minute).
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block, estimated wire loads in circuits/wires/ |
+| circuits/ | one SPICE subcircuit per block, estimated wire loads of the undrawn blocks in circuits/wires/ |
+| layout/ | the klayout.db script that draws guard_core, and its picture script |
+| crossings/ | the configuration of the crossing runs, recorded in doc/crossings.md |
 | rtl/ | cal_sar and its d_cosim wrapper |
 | benches/ | ngspice decks, the calibration command bench, the generated substrate network |
-| tools/ | substrate solver, measurement code |
+| tools/ | substrate solver, measurement code, Magic DRC check, typical-corner table |
 | substrate/ | the substrate geometry |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
-| tests/ | pytest tests, the logic testbench, test inputs in tests/cases/ |
-| doc/ | substrate note, design review table, design failures |
+| tests/ | pytest tests, the logic testbench, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | substrate note, design review table, design failures, crossings, core picture |
