@@ -30,36 +30,47 @@ both rings tied to VSS.
 
 ## Results
 
-The table gives the figures of `signoff run signoff/tether_guard.toml` on a clean clone
-(`.ci/run`), on the schematic with estimated wire loads; no layout is drawn yet. The
-corners are tt (1.2 V, 27 C, rho_sub 50 ohm cm), slow (ss, 1.08 V, -20 C, wcs, 37.5 ohm
-cm) and fast (ff, 1.32 V, 85 C, bcs, 62.5 ohm cm). Open rows and their reasons are in signoff/pending;
-stretch rows gate nothing.
+The table gives the figures of `signoff run signoff/tether_guard.toml` in the clean-clone
+CI run (`.ci/run`, 2026-12-23), with guard_core simulated from its extracted layout
+(capacitance only) and the other blocks from their schematics with estimated wire loads.
+The schematic column is the isolation bench at tt (`signoff sim signoff/tether_guard.toml
+isolation --corner tt`) on guard_core's schematic with its estimated wire loads, run on the
+same substrate network before the core was drawn. The corners are tt (1.2 V, 27 C, rho_sub 50 ohm
+cm), slow (ss, 1.08 V, -20 C, wcs, 37.5 ohm cm) and fast (ff, 1.32 V, 85 C, bcs, 62.5 ohm
+cm). Open rows and their reasons are in signoff/pending, and stretch rows gate nothing.
 
-| Row | Limit | Worst (where) | tt | Status |
-|---|---|---|---|---|
-| isolation_improvement, 1 to 300 MHz, worse neighbour | at least 10 dB | -6.6 dB (slow) | 12.97 dB | met at tt, open at slow and fast |
-| isolation_improvement_500mhz (stretch) | at least 10 dB | -6.6 dB (slow) | 4.7 dB | missed |
-| isolation_midcode (stretch) | at least 6 dB | -7.7 dB (slow) | 12.97 dB | met at tt |
-| calibration_accuracy | at most 1 LSB | 30 LSB (slow) | 0 LSB | met at tt, open at slow and fast |
-| calibration_time | at most 2 us | 1.57 us | 1.57 us | met at every corner |
-| function_typical | at least 10 dB | | 15.45 dB | met |
-| function | at least 10 dB | -6.5 dB (slow) | 15.45 dB | met at tt, open at slow and fast |
-| calibration_mismatch, 5 samples at tt | at most 1 LSB | 8 LSB (sample 5) | | open |
-| yield_100mhz, 30 samples at slow | at least 8 dB | -1.8 dB (sample 4) | | open |
-| loop_gain | at most 0.5 | 0.54 (slow) | (least over corners 0.17) | met at tt and fast, open at slow |
-| headroom, slow | at least 30 mV | no figure (slow) | | open |
-| power, tt | at most 3.6 mW | | 0.59 mW | met |
-| model_agreement, logic_bench, logic_reset, flow rows | | | | not built |
-| comparator_offset (project row), 10 samples at tt | at most 1.35 mV sigma | | 1.07 mV | met |
-| demodulator_sign (project row) | at least 1 | 1 | 1 | met at every corner |
-| injector_tone (project row) | at least 15 uA | 19.8 uA (slow) | | met at every corner |
+| Row | Limit | tt, schematic | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|
+| isolation_improvement, 1 to 300 MHz, worse neighbour | at least 10 dB | 14.0 dB | 12.2 dB | -6.9 dB | 5.7 dB | met at tt, open |
+| isolation_improvement_500mhz (stretch) | at least 10 dB | | 4.6 dB | -6.9 dB | 5.7 dB | missed |
+| isolation_midcode (stretch) | at least 6 dB | | 12.2 dB | -7.7 dB | 3.3 dB | met at tt |
+| calibration_accuracy | at most 1 LSB | | 0 | 26 | 0 | met at tt and fast, open |
+| calibration_time | at most 2 us | | 1.57 us | 1.57 us | 1.57 us | met |
+| function_typical | at least 10 dB | | 14.0 dB | | | met |
+| function | at least 10 dB | | 14.0 dB | -4.6 dB | 7.1 dB | met at tt, open |
+| calibration_mismatch, 5 samples at tt | at most 1 LSB | | 0, 1, 2, 1, 3 | | | open |
+| yield_100mhz, 30 samples at slow | at least 8 dB | | | -5.6 to 6.2 dB | | open |
+| loop_gain | at most 0.5 | | 0.29 | 0.54 | 0.18 | met at tt and fast, open |
+| headroom, slow | at least 30 mV | | | no figure | | open |
+| power, tt | at most 3.6 mW | | 0.59 mW | | | met |
+| model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
+| comparator_offset (project), 10 samples at tt | at most 1.35 mV sigma | | 1.07 mV | | | met |
+| demodulator_half_lsb (project) | at least 4.05 mV | | 6.66 mV | 5.25 mV | 4.19 mV | met |
+| demodulator_offset (project), at MON | at most 15 uV | | 2.7 uV | 10.9 uV | 2.6 uV | met |
+| demodulator_sign (project) | at least 1 | | 1 | 1 | 1 | met |
+| decision_snr (project), one LSB over decision noise | at least 3 | | 1.05 | 0.15 | 0.44 | open |
+| injector_tone (project) | at least 15 uA | | 16.9 uA | 15.3 uA | 17.9 uA | met |
+| headroom_reference (project) | at most 0.3 dB | | 0.006 dB | 0.003 dB | 0.001 dB | met |
+
+signoff/guard_core.toml, the drawn core alone: KLayout DRC with no error, LVS matched,
+Magic DRC with no error (`make magic-drc`), and the core's phase row (core_phase, at most
+5 deg at 300 MHz) at 18.9, 30.0 and 8.0 deg (tt, slow, fast), open.
 
 At the typical corner the whole circuit calibrates from the supply ramp to the best code
-(15) and guards by 15.45 dB in transient at the worst of 10, 100 and 250 MHz. The slow and
-fast corners are open (doc/failures.md). The calibration bench takes 255 s of CPU at tt,
-278 s at slow and 247 s at fast, in two ngspice sessions of one circuit.
-
+(15) and guards by 14.0 dB in transient at the worst of 10, 100 and 250 MHz. The slow and
+fast corners are open, because the follower core has no null inside the code range there
+(doc/design_review.rst, D1, and doc/failures.md). The calibration bench takes about 330 s
+of CPU at tt, in two ngspice sessions of one circuit. CI took 23 minutes on 8 cores.
 
 ## Layout
 
