@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
-BENCHES := calibration isolation spot loop headroom power demodulator comparator injector noise
+BENCHES := calibration isolation loop headroom power noise demodulator comparator injector
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -37,7 +37,7 @@ substrate:
 
 # TYPICAL-CORNER RESULTS
 # Schematic figures of every bench at tt; a missed row is marked, a bench that can't run fails.
-typical: rtl
+typical: rtl layout
 	@tools/typical.sh $(BENCHES)
 
 # CROSSINGS

@@ -7,11 +7,13 @@ out=build/typical
 mkdir -p "$out"
 
 run_bench() {
-  local bench=$1 log=$out/$1.log
-  if signoff sim signoff/tether_guard.toml "$bench" --corner tt --samples 0 \
+  local bench=$1 log=$out/$1.log samples="--samples 0"
+  # the comparator's row is a sigma over its own ten seeds; other mismatch runs are left out
+  [ "$bench" = comparator ] && samples=""
+  if signoff sim signoff/tether_guard.toml "$bench" --corner tt $samples \
       --out "$out/$bench" > "$log" 2>&1; then
     echo "$bench: done, every row met"
-  elif grep -q "not measured" "$log" || [ ! -s "$out/$bench/spec/table.md" ]; then
+  elif grep -q "not measured" "$log" || [ "$(wc -l < "$out/$bench/spec/table.md" 2>/dev/null || echo 0)" -le 2 ]; then
     echo "$bench: could not run, see $log"
     return 1
   else
