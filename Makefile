@@ -36,7 +36,7 @@ substrate:
 	OMP_NUM_THREADS=1 $(PYTHON) tools/substrate.py substrate/geometry.toml --rho 50 --spice benches/substrate.spice
 
 # TYPICAL-CORNER RESULTS
-# Schematic figures of every bench at tt; a missed row is marked, a bench that can't run fails.
+# Figures of every bench at tt (guard_core extracted); a missed row is marked, a bench that can't run fails.
 typical: rtl layout
 	@tools/typical.sh $(BENCHES)
 

@@ -3,16 +3,12 @@ core bench
 .include $ROOT/benches/substrate.spice
 
 * SUPPLY, REFERENCE AND CODE
+.include $ROOT/benches/code.spice
 .param code=3
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 1meg
 Vcal calen 0 0
-Vc4 c4 0 {vdd*floor(code/16)}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc0 c0 0 {vdd*(code-2*floor(code/2))}
 
 * CORE ON THE RINGS
 * The rings see the substrate network with the aggressor's 50 ohm and the victim's load,

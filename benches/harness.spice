@@ -7,12 +7,9 @@ Vdd vdd 0 pwl(0 {vstart} 100n {vdd})
 Iref vdd iref 10u
 Rref vdd iref 1meg
 
-* CODE AND IDLE LOGIC
-Vc4 c4 0 {vdd*floor(code/16)}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc0 c0 0 {vdd*(code-2*floor(code/2))}
+.include $ROOT/benches/code.spice
+
+* IDLE LOGIC
 Vcal calen 0 0
 Vinj injph 0 0
 Vdem demodph 0 0

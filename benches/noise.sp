@@ -8,12 +8,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Rref vdd iref 1meg
 
-* CODE
-Vc4 c4 0 {vdd*floor(code/16)}
-Vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vc0 c0 0 {vdd*(code-2*floor(code/2))}
+.include $ROOT/benches/code.spice
 
 * CALIBRATION LOGIC
 * CAL_EN high from 20 ns in the transient (cal_op = 0) and high in op, ac and noise (cal_op = 1);
