@@ -104,6 +104,13 @@ XOMP VMP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 XOMP2 VMP2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 XOMN VMN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 XOMN2 VMN2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
+* The stack nodes of the gated gates and the counter's stage-2 nodes have both their
+* devices off while disabled (PHB and ENB high, CK low), so each gets a tie of its own.
+XOPG PG1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down, PG2 follows through XG8
+XOPC PC1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
+XOD1 TD1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; idle pull-up, TC1 is high while CK is low
+XOD2 TD2 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; idle pull-up, TC2 is high while CK is low
+XOD3 TD3 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; idle pull-up, TC3 is high while CK is low
 * WIRES
 Xwires VSS X PD ND VBP VBN VMID PHX PH cal_injector_wires ; estimated route loads
 .ends cal_injector

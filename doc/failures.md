@@ -241,4 +241,12 @@ enough, although each of those nodes sits at a rail in the converged solution. A
 gmin of 1e-11, more iterations (itl1 1000) and more gmin and source steps were not. So
 this is a Newton path through the stopped counter, not a floating node. The benches keep
 rshunt = 1e9 until the counter gets a static clear that holds every stage.
+Next attempt: the injector's stack nodes that had both devices off while disabled (PG1 and
+PG2 of the phase gate, PC1 of the clock gate, TD1 to TD3 of the counter's second stages)
+got ties of their own (injector bench at tt unchanged: 16.93 uA of tone, 194 nA idle
+against 187). Without rshunt the spot bench at slow (`signoff sim` with rshunt removed
+from a scratch copy of the configuration, samples 1 to 3) still fell to gmin stepping in
+sample 1 and to source stepping and a transient operating point in sample 3. The runs were
+stopped there. The remaining candidate is the follower core's X at slow, where M5 and M6
+carry no current (review D1, D2), so removing rshunt waits for the core redesign.
 
