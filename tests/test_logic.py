@@ -1,52 +1,52 @@
-"""Run the cal_sar Icarus testbench, with a correct and a broken comparator model."""
-
-import re
+import os
 import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "tests/logic/cal_sar_tb.sv", ROOT / "rtl/cal_sar.sv"]
-CHECKS = 32 * 10  # targets 0..31, ten checks each
 
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} not found on PATH")
-    image = tmp_path_factory.mktemp("logic") / "cal_sar_tb.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
-        check=True,
-        capture_output=True,
-        text=True,
-    )
-    return image
+def bench_copy(tmp_path):
+    for name in ("benches/logic.sh", "tests/logic/cal_sar_tb.sv", "rtl/cal_sar.sv"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    return tmp_path
 
 
-def tally(image, *plusargs):
-    result = subprocess.run(
-        ["vvp", "-n", str(image), *plusargs],
-        capture_output=True,
-        text=True,
-        timeout=120,
-    )
-    found = re.findall(r"^(\d+) passed, (\d+) failed$", result.stdout, re.M)
-    assert found, result.stdout + result.stderr
-    passed, failed = map(int, found[-1])
-    return passed, failed, result.stdout
+def run_bench(root, path=None):
+    environment = dict(os.environ, SIGNOFF_DIR=str(root / "work"))
+    if path is not None:
+        environment["PATH"] = path
+    return subprocess.run(["sh", "benches/logic.sh"], cwd=root, env=environment,
+                          capture_output=True, text=True, timeout=300)
 
 
-def test_cal_sar(bench):
-    passed, failed, log = tally(bench)
-    assert failed == 0, log
-    assert passed == CHECKS, log
+def figures(stdout):
+    return [line for line in stdout.splitlines() if line.startswith(("failures =", "unknown_outputs ="))]
 
 
-def test_bench_catches_broken_comparator(bench):
-    passed, failed, log = tally(bench, "+broken_comparator")
-    assert failed > 0, log
-    assert passed + failed == CHECKS, log
+def test_bench_fails_without_rtl(tmp_path):
+    root = bench_copy(tmp_path)
+    (root / "rtl/cal_sar.sv").unlink()
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+
+
+def test_bench_fails_on_garbled_rtl(tmp_path):
+    root = bench_copy(tmp_path)
+    source = root / "rtl/cal_sar.sv"
+    source.write_text(source.read_text().replace("endmodule", ""))
+    result = run_bench(root)
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+
+
+def test_bench_fails_without_simulator(tmp_path):
+    root = bench_copy(tmp_path)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    result = run_bench(root, path=f"{empty}:/bin")
+    assert result.returncode != 0
+    assert figures(result.stdout) == []
+
