@@ -7,7 +7,7 @@ BENCHES := calibration isolation loop headroom power noise demodulator comparato
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout magic-drc picture substrate typical crossings test signoff check clean
+.PHONY: all rtl flow layout magic-drc picture substrate typical crossings test signoff check clean
 
 all: rtl layout
 
@@ -17,6 +17,10 @@ rtl: build/rtl/cal_sar_cosim.vvp
 build/rtl/cal_sar_cosim.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s cal_sar_cosim -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+# Stock OpenROAD flow on sg13g2_stdcell, slow and fast corners, under build/flow (a few minutes).
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # LAYOUT
 layout: build/layout/guard_core.gds
