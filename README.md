@@ -53,7 +53,7 @@ cm). Open rows and their reasons are in signoff/pending, and stretch rows gate n
 | loop_gain | at most 0.5 | | 0.29 | 0.54 | 0.18 | met at tt and fast, open |
 | headroom, slow | at least 30 mV | | | no figure | | open |
 | power, tt | at most 3.6 mW | | 0.59 mW | | | met |
-| model_agreement, logic_bench, logic_reset, flow rows | | | | | | not built |
+| model_agreement | | | | | | not built |
 | comparator_offset (project), 10 samples at tt | at most 1.35 mV sigma | | 1.07 mV | | | met |
 | demodulator_half_lsb (project) | at least 4.05 mV | | 6.66 mV | 5.25 mV | 4.19 mV | met |
 | demodulator_offset (project), at MON | at most 15 uV | | 2.7 uV | 10.9 uV | 2.6 uV | met |
@@ -82,11 +82,22 @@ centre) ringed by dummy units tied to VSS. Every port is labelled on metal. The 
 (Magic extraction, netgen) and the core's own bench, and `make magic-drc` runs Magic's
 DRC. The other blocks stay schematic.
 
+cal_sar has its own benches, run once outside the analog corners. The logic bench
+(`signoff sim signoff/tether_guard.toml logic`) runs the search in Icarus around a model of
+the demodulator and comparator, for every null position, between codes and with a quarter
+LSB of decision offset, with resets in mid-search and a stopped clock. It passed 7750
+checks with no failure and no unknown output after reset. The flow bench (`make flow`, or
+`signoff sim signoff/tether_guard.toml flow`) takes cal_sar through the stock OpenROAD flow
+on sg13g2_stdcell at 50 MHz with a 5% derate. It routed with no DRC or antenna violation,
+and the worst slack, hold in both cases, was 0.75 ns at the slow library corner and 0.18 ns
+at the fast one. It takes about 90 s on 3 cores.
+
 ![guard_core](doc/guard_core.png)
 
 ## Set-up
 
-The project needs ngspice 45, Icarus Verilog 13, Python 3.11 and the sign-off command
+The project needs ngspice 45, Icarus Verilog 13, OpenROAD-flow-scripts (at $FLOW_HOME),
+Python 3.11 and the sign-off command
 `signoff`, which judges every row of the specification. Its last line must read
 SIGNOFF PASS for the macro to be signed off; SIGNOFF OPEN means that only items listed
 in signoff/pending failed. Python packages: `python3 -m pip install -r requirements.txt`.
@@ -95,7 +106,8 @@ in signoff/pending failed. Python packages: `python3 -m pip install -r requireme
 - `make check` runs the project's tests and then `signoff run` on each configuration in
   signoff/. CI runs it through `.ci/run`, which first installs what it uses.
 
-Other targets: `make rtl` builds the co-simulated logic, `make layout` draws guard_core
+Other targets: `make rtl` builds the co-simulated logic, `make flow` takes cal_sar through
+the stock OpenROAD flow into build/flow/, `make layout` draws guard_core
 into build/layout/, `make magic-drc` checks it in Magic, `make picture` renders
 doc/guard_core.png, `make crossings` runs the crossing corners once, and `make substrate`
 rewrites the bench substrate network from its geometry (about a minute).
@@ -124,6 +136,7 @@ with the kit's setup.
 | layout/ | the klayout.db script that draws guard_core, and its picture script |
 | crossings/ | the configuration of the crossing runs, recorded in doc/crossings.md |
 | rtl/ | cal_sar and its d_cosim wrapper |
+| flow/ | the OpenROAD flow settings and constraints of cal_sar, and the flow bench |
 | benches/ | ngspice decks, the calibration command bench, the generated substrate network |
 | tools/ | substrate solver, measurement code, Magic DRC check, typical-corner table |
 | substrate/ | the substrate geometry |
