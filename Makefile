@@ -7,7 +7,7 @@ BENCHES := calibration isolation loop headroom power noise demodulator comparato
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout magic-drc picture substrate typical crossings test signoff check clean
+.PHONY: all rtl layout magic-drc picture plots substrate typical crossings test signoff check clean
 
 all: rtl layout
 
@@ -29,6 +29,17 @@ magic-drc: layout
 
 picture: build/layout/guard_core.gds
 	klayout -zz -r layout/render.py -rd gds=build/layout/guard_core.gds -rd png=doc/guard_core.png
+
+# DATASHEET PLOTS
+# Improvement and loop gain at three corners and the calibration transient at tt, guard_core
+# extracted (about 10 minutes on two cores); only the PNGs are kept.
+PLOT_SIM := signoff sim doc/plots/plots.toml
+
+plots: rtl layout
+	$(PLOT_SIM) improvement --corner tt,slow,fast -j 2 --out build/plots/improvement
+	$(PLOT_SIM) loop_gain --corner tt,slow,fast -j 2 --out build/plots/loop_gain
+	$(PLOT_SIM) calibration --corner tt --samples 0 -j 1 --out build/plots/calibration
+	$(PYTHON) tools/plots.py build/plots doc
 
 # SUBSTRATE NETWORK
 # Rewrites the committed bench network from its geometry (about a minute).
