@@ -109,6 +109,13 @@ def corner_table():
 
 # PLOTS
 
+def frequency_axis(axes, ticks):
+    axes.set_xscale("log")
+    axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks])
+    axes.set_xticks([], minor=True)
+    axes.set_xlabel("Frequency (MHz)")
+
+
 def finish(figure, png):
     """Save with a palette of 64 colours, which keeps a line plot near a third of its RGB size."""
     figure.tight_layout()
@@ -128,11 +135,11 @@ def improvement_plot(out, png):
         axes.semilogx(table["frequency"] / 1e6, table["improvement_db"], label=f"{corners[corner][0]}, code {code}")
     axes.axhline(IMPROVEMENT_MIN, color="grey", linestyle="--", linewidth=1, label="10 dB")
     axes.axvline(BAND_EDGE / 1e6, color="grey", linestyle=":", linewidth=1)
+    frequency_axis(axes, [1, 3, 10, 30, 100, 300, 500])
     axes.set_xlim(1, 500)
-    axes.set_xlabel("Frequency (MHz)")
     axes.set_ylabel("Improvement (dB)")
     axes.set_title(f"Isolation improvement at the best code, tt, slow, fast, guard_core {core_view(out)}", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
+    axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     finish(figure, png)
 
@@ -185,19 +192,19 @@ def loop_plot(out, png):
         for index, code in enumerate(LOOP_CODES):
             table = read_curves(folder / f"loop_gain_code{code}.txt", ["frequency", "gain", "phase_deg"])
             colour = f"C{index}"
-            upper.semilogx(table["frequency"], table["gain"], color=colour, linestyle=styles[corner],
+            upper.plot(table["frequency"] / 1e6, table["gain"], color=colour, linestyle=styles[corner],
                            label=f"code {code}" if corner == "tt" else None)
-            lower.semilogx(table["frequency"], table["phase_deg"], color=colour, linestyle=styles[corner],
+            lower.plot(table["frequency"] / 1e6, table["phase_deg"], color=colour, linestyle=styles[corner],
                            label=corners[corner][0] if index == 0 else None)
-    upper.axhline(LOOP_GAIN_MAX, color="grey", linestyle="--", linewidth=1)
+    upper.axhline(LOOP_GAIN_MAX, color="grey", linestyle="--", linewidth=1, label=f"{LOOP_GAIN_MAX:g}")
     upper.set_ylabel("|T|")
-    upper.set_ylim(bottom=0)
-    upper.legend(fontsize=7, loc="upper left")
+    upper.set_ylim(0, max(0.8, 1.4 * upper.get_ylim()[1]))
+    upper.legend(fontsize=7, loc="upper center", ncol=4)
     lower.set_ylabel("Phase (deg)")
-    lower.set_xlabel("Frequency (Hz)")
+    frequency_axis(lower, [0.1, 1, 10, 100, 1000, 5000])
     lower.legend(fontsize=7, loc="lower left")
     for axes in (upper, lower):
-        axes.grid(True, which="both", linewidth=0.3)
+        axes.grid(True, linewidth=0.3)
     upper.set_title(f"Loop gain, feedback ring to sense ring, tt, slow, fast, guard_core {core_view(out)}", fontsize=10)
     finish(figure, png)
 
