@@ -97,8 +97,10 @@ in signoff/pending failed. Python packages: `python3 -m pip install -r requireme
 
 Other targets: `make rtl` builds the co-simulated logic, `make layout` draws guard_core
 into build/layout/, `make magic-drc` checks it in Magic, `make picture` renders
-doc/guard_core.png, `make crossings` runs the crossing corners once, and `make substrate`
-rewrites the bench substrate network from its geometry (about a minute).
+doc/guard_core.png, `make plots` simulates and draws the datasheet plots (doc/improvement.png,
+doc/calibration.png, doc/loop_gain.png, about 10 minutes), `make crossings` runs the crossing
+corners once, and `make substrate` rewrites the bench substrate network from its geometry
+(about a minute).
 
 The layout needs KLayout 0.30 (its `klayout` binary runs the kit's PCells) and Magic 8.3
 with the kit's setup.
@@ -129,4 +131,4 @@ with the kit's setup.
 | substrate/ | the substrate geometry |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | tests/ | pytest tests, the logic testbench, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | substrate note, design review table, design failures, crossings, core picture |
+| doc/ | substrate note, design review table, design failures, crossings, core picture, datasheet plots and their decks (doc/plots/) |
