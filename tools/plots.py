@@ -226,7 +226,7 @@ def main(argv=None):
             png = args.doc / f"{name}.png"
             PLOTS[name](args.runs / name, png)
             print(f"wrote {png} ({png.stat().st_size / 1024:.0f} kB)")
-    except PlotError as error:
+    except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0
