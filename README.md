@@ -30,37 +30,46 @@ both rings tied to VSS.
 
 ## Results
 
-The table gives the figures of `signoff run signoff/tether_guard.toml` in the clean-clone
-CI run (`.ci/run`, 2026-12-23), with guard_core simulated from its extracted layout
-(capacitance only) and the other blocks from their schematics with estimated wire loads.
-The schematic column is the isolation bench at tt (`signoff sim signoff/tether_guard.toml
-isolation --corner tt`) on guard_core's schematic with its estimated wire loads, run on the
-same substrate network before the core was drawn. The corners are tt (1.2 V, 27 C, rho_sub 50 ohm
-cm), slow (ss, 1.08 V, -20 C, wcs, 37.5 ohm cm) and fast (ff, 1.32 V, 85 C, bcs, 62.5 ohm
-cm). Open rows and their reasons are in signoff/pending, and stretch rows gate nothing.
+The extracted columns give the figures of `signoff run signoff/tether_guard.toml` in the
+clean-clone CI run (`.ci/run`, 2026-12-23), with guard_core simulated from its extracted
+layout (capacitance only) and the other blocks from their schematics with estimated wire
+loads. The schematic columns come from `signoff sim signoff/tether_guard.toml isolation
+loop headroom power calibration noise --schematic --samples 0 --corner tt,slow,fast`
+(2026-12-23), with every block schematic; guard_core's schematic has no wire loads there,
+since they were removed when it was drawn, so its figures are optimistic. The model row
+comes from the model bench in the same CI run. The corners are tt (1.2 V, 27 C, rho_sub 50
+ohm cm), slow (ss, 1.08 V, -20 C, wcs, 37.5 ohm cm) and fast (ff, 1.32 V, 85 C, bcs, 62.5
+ohm cm). Blank cells were not run. Open rows and their reasons are in signoff/pending, and
+stretch rows gate nothing. doc/datasheet.md gives the same results with the crossings.
 
-| Row | Limit | tt, schematic | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|
-| isolation_improvement, 1 to 300 MHz, worse neighbour | at least 10 dB | 14.0 dB | 12.2 dB | -6.9 dB | 5.7 dB | met at tt, open |
-| isolation_improvement_500mhz (stretch) | at least 10 dB | | 4.6 dB | -6.9 dB | 5.7 dB | missed |
-| isolation_midcode (stretch) | at least 6 dB | | 12.2 dB | -7.7 dB | 3.3 dB | met at tt |
-| calibration_accuracy | at most 1 LSB | | 0 | 26 | 0 | met at tt and fast, open |
-| calibration_time | at most 2 us | | 1.57 us | 1.57 us | 1.57 us | met |
-| function_typical | at least 10 dB | | 14.0 dB | | | met |
-| function | at least 10 dB | | 14.0 dB | -4.6 dB | 7.1 dB | met at tt, open |
-| calibration_mismatch, 5 samples at tt | at most 1 LSB | | 0, 1, 2, 1, 3 | | | open |
-| yield_100mhz, 30 samples at slow | at least 8 dB | | | -5.6 to 6.2 dB | | open |
-| loop_gain | at most 0.5 | | 0.29 | 0.54 | 0.18 | met at tt and fast, open |
-| headroom, slow | at least 30 mV | | | no figure | | open |
-| power, tt | at most 3.6 mW | | 0.59 mW | | | met |
-| model_agreement | | | | | | not built |
-| comparator_offset (project), 10 samples at tt | at most 1.35 mV sigma | | 1.07 mV | | | met |
-| demodulator_half_lsb (project) | at least 4.05 mV | | 6.66 mV | 5.25 mV | 4.19 mV | met |
-| demodulator_offset (project), at MON | at most 15 uV | | 2.7 uV | 10.9 uV | 2.6 uV | met |
-| demodulator_sign (project) | at least 1 | | 1 | 1 | 1 | met |
-| decision_snr (project), one LSB over decision noise | at least 3 | | 1.05 | 0.15 | 0.44 | open |
-| injector_tone (project) | at least 15 uA | | 16.9 uA | 15.3 uA | 17.9 uA | met |
-| headroom_reference (project) | at most 0.3 dB | | 0.006 dB | 0.003 dB | 0.001 dB | met |
+| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Status |
+|---|---|---|---|---|---|---|---|---|
+| isolation_improvement, 1 to 300 MHz, worse neighbour | at least 10 dB | 15.7 dB | -6.5 dB | 5.8 dB | 12.2 dB | -6.9 dB | 5.7 dB | met at tt, open |
+| isolation_improvement_500mhz (stretch) | at least 10 dB | 7.6 dB | -6.5 dB | 5.8 dB | 4.6 dB | -6.9 dB | 5.7 dB | missed |
+| isolation_midcode (stretch) | at least 6 dB | 15.7 dB | -7.6 dB | 3.4 dB | 12.2 dB | -7.7 dB | 3.3 dB | met at tt |
+| calibration_accuracy | at most 1 LSB | 1 | 31 | 0 | 0 | 26 | 0 | met at tt and fast, open |
+| calibration_time | at most 2 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | met |
+| function_typical | at least 10 dB | 20.2 dB | | | 14.0 dB | | | met |
+| function | at least 10 dB | 20.2 dB | -6.0 dB | 7.2 dB | 14.0 dB | -4.6 dB | 7.1 dB | met at tt, open |
+| calibration_mismatch, 5 samples at tt | at most 1 LSB | | | | 0, 1, 2, 1, 3 | | | open |
+| yield_100mhz, 30 samples at slow | at least 8 dB | | | | | -5.6 to 6.2 dB | | open |
+| loop_gain | at most 0.5 | 0.30 | 0.54 | 0.17 | 0.29 | 0.54 | 0.18 | met at tt and fast, open |
+| headroom (row at slow) | at least 30 mV | 12.1 mV | no figure | no figure | | no figure | | open |
+| power (row at tt) | at most 3.6 mW | 0.59 mW | 0.49 mW | 0.97 mW | 0.59 mW | | | met |
+MODEL_README_ROW
+| logic_bench, logic_reset (RTL, Icarus) | 0 failures, 0 unknown outputs | | | | 0, 0 | | | met |
+| flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 ns; none | | | | 0.75 ns, 0.18 ns, 0 | | | met |
+| comparator_offset (project), 10 samples at tt | at most 1.35 mV sigma | | | | 1.07 mV | | | met |
+| demodulator_half_lsb (project) | at least 4.05 mV | | | | 6.66 mV | 5.25 mV | 4.19 mV | met |
+| demodulator_offset (project), at MON | at most 15 uV | | | | 2.7 uV | 10.9 uV | 2.6 uV | met |
+| demodulator_sign (project) | at least 1 | | | | 1 | 1 | 1 | met |
+| decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.15 | 0.44 | open |
+| injector_tone (project) | at least 15 uA | | | | 16.9 uA | 15.3 uA | 17.9 uA | met |
+| headroom_reference (project) | at most 0.3 dB | 0.006 dB | 0.006 dB | 0.001 dB | 0.006 dB | 0.003 dB | 0.001 dB | met |
+
+The demodulator, comparator and injector rows are block benches of schematic blocks, so
+their figures sit in the extracted columns only because they come from the CI run. The
+logic and flow rows run once, on the RTL and the flow's netlist.
 
 signoff/guard_core.toml, the drawn core alone: KLayout DRC with no error, LVS matched,
 Magic DRC with no error (`make magic-drc`), and the core's phase row (core_phase, at most
