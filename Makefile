@@ -7,9 +7,9 @@ BENCHES := calibration isolation loop headroom power noise demodulator comparato
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout magic-drc picture substrate typical crossings test signoff check clean
+.PHONY: all rtl layout model magic-drc picture substrate typical crossings test signoff check clean
 
-all: rtl layout
+all: rtl layout model
 
 # LOGIC
 rtl: build/rtl/cal_sar_cosim.vvp
@@ -17,6 +17,14 @@ rtl: build/rtl/cal_sar_cosim.vvp
 build/rtl/cal_sar_cosim.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s cal_sar_cosim -o $@ rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+
+# MODEL
+model: build/model/tether_guard.osdi
+
+build/model/tether_guard.osdi: models/tether_guard.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+	sha256sum $< > $@.source
 
 # LAYOUT
 layout: build/layout/guard_core.gds
