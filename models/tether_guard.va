@@ -16,7 +16,7 @@ module tether_guard(VDD, VSS, SENSE, FB, MON, CODE4, CODE3, CODE2, CODE1, CODE0,
     parameter real input_capacitance = 20f from [0:inf);
 
     // CHAIN
-    parameter real gain_code0 = 1.1 from (-inf:inf);           // fixed share, open-circuit FB over SENSE at DC
+    parameter real gain_code0 = 1.1 from (-inf:inf);         // fixed share, open-circuit FB over SENSE at DC
     parameter real gain_per_code = 0.04 from (-inf:inf);     // one M7 unit
     parameter real doublet_zero = 3M from (0:inf);           // low-frequency doublet of the chain
     parameter real doublet_pole = 3M from (0:inf);
