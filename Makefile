@@ -7,7 +7,7 @@ BENCHES := calibration isolation loop headroom power noise demodulator comparato
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout model magic-drc picture substrate typical crossings test signoff check clean
+.PHONY: all rtl layout model model-sweep magic-drc picture substrate typical crossings test signoff check clean
 
 all: rtl layout model
 
@@ -25,6 +25,12 @@ build/model/tether_guard.osdi: models/tether_guard.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 	sha256sum $< > $@.source
+
+# MODEL RECORDS
+# The fitted model's improvement at every code from 1 to 500 MHz at tt, slow and fast (a few
+# minutes); the tables go to doc/records and the summary to doc/model_records.md, failures too.
+model-sweep: rtl layout model
+	$(PYTHON) tools/model_sweep.py
 
 # LAYOUT
 layout: build/layout/guard_core.gds

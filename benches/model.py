@@ -256,7 +256,6 @@ def main():
 
         # FIT
         parameters, fit_rms, demodulator = fit(transistors, window)
-        (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
         # MODEL RUNS
         model_tokens = {**tokens, "PREAMBLE": preamble, "PARAMETERS": model_line(parameters)}
@@ -309,6 +308,10 @@ def main():
         "demod_check_pct": demod_check,
     }
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    # for the records run from the model alone (make model-sweep)
+    record = {"corner": corner, "vdd": vdd, "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
+              "rho_sub": float(os.environ.get("SIGNOFF_RHO_SUB", "nan")), "parameters": parameters, "figures": figures}
+    (folder / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
     cpu = core_cpu + demod_cpu + model_cpu + model_demod_cpu
     lines = [
         f"corner {corner} vdd {vdd}",
