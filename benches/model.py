@@ -201,9 +201,8 @@ def demod_results(text):
 def fit(core, demod):
     frequency = core["frequency"]
     band = frequency <= FIT_HIGHEST
-    pick = lambda table: {code: values[band] for code, values in table.items()}  # noqa: E731
-    parameters = model_fit.fit_sense(frequency[band], pick(core["y11"]))
-    chain = model_fit.fit_chain(frequency[band], pick(core["drive"]))
+    parameters = model_fit.fit_sense(frequency[band], {code: values[band] for code, values in core["y11"].items()})
+    chain = model_fit.fit_chain(frequency[band], {code: values[band] for code, values in core["drive"].items()})
     fit_rms = chain.pop("fit_rms_pct")
     parameters.update(chain)
     parameters.update(model_fit.fit_drive(frequency, core["y22"]))
