@@ -52,7 +52,8 @@ let demod_neg_mv = 1e3*(vp2 - vn2)
 let demod_cm_v = 0.25*(vp1 + vn1 + vp2 + vn2)
 * the smaller output for half an LSB, and the static offset referred to MON
 let demod_half_lsb_mv = min(demod_pos_mv, -demod_neg_mv)
-let offset_mon_uv = abs(50*(demod_pos_mv + demod_neg_mv)/(demod_pos_mv - demod_neg_mv))
+let offset_signed_uv = 50*(demod_pos_mv + demod_neg_mv)/(demod_pos_mv - demod_neg_mv)
+let offset_mon_uv = abs(offset_signed_uv)
 let idd_on_ua = 1e6*qon/160e-9
 let idd_off_na = 1e9*qoff/16e-9
 let vhalf = 0.5*v(vdd)[0]
@@ -65,6 +66,7 @@ echo "demod_neg_mv = $&demod_neg_mv"
 echo "demod_cm_v = $&demod_cm_v"
 echo "demod_half_lsb_mv = $&demod_half_lsb_mv"
 echo "offset_mon_uv = $&offset_mon_uv"
+echo "offset_signed_uv = $&offset_signed_uv"
 echo "decisions_ok = $&decisions_ok"
 echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_na = $&idd_off_na"
