@@ -7,7 +7,7 @@ BENCHES := calibration isolation loop headroom power noise demodulator comparato
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout model model-sweep magic-drc picture substrate typical crossings test signoff check clean
+.PHONY: all rtl layout model model-sweep model-calibration magic-drc picture substrate typical crossings test signoff check clean
 
 all: rtl layout model
 
@@ -31,6 +31,11 @@ build/model/tether_guard.osdi: models/tether_guard.va
 # minutes); the tables go to doc/records and the summary to doc/model_records.md, failures too.
 model-sweep: rtl layout model
 	$(PYTHON) tools/model_sweep.py
+
+# The calibration over 200 draws of the demodulator's and comparator's offsets, with their sigmas
+# from ten seeds of the block benches (about 15 minutes); the record goes to doc/model_calibration.md.
+model-calibration: rtl layout model
+	$(PYTHON) tools/model_calibration.py
 
 # LAYOUT
 layout: build/layout/guard_core.gds

@@ -14,7 +14,8 @@ Vdd vdd 0 {vdd}
 .include "@ROOT@/benches/code.spice"
 
 * GUARDED SUBSTRATE
-* Vsense and Vfb read the guard's currents at its pins; Ifb drives FB in the second ac run.
+* Vsense and Vfb read the guard's currents at its pins; Ifb drives FB in the second ac run,
+* and Iinj stands for the injector's tone in the model's calibration record.
 Vsense sense_pin sense 0
 Vfb fb_pin fb 0
 Xsub agg sense fb mon inj vict 0 substrate
@@ -23,6 +24,7 @@ Ragg src agg 50
 Rvict vict 0 50
 Rinj inj 0 1meg
 Ifb 0 fb dc 0 ac 0
+Iinj 0 inj dc 0 ac 0
 
 * BASELINE, BOTH RINGS GROUNDED
 Xbase agg2 0 0 mon2 inj2 vict2 0 substrate
