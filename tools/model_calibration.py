@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import model_fit, model_sweep  # noqa: E402
+from tools import measure, model_fit, model_sweep  # noqa: E402
 
 bench = model_sweep.bench
 CONFIG = "signoff/tether_guard.toml"
@@ -138,17 +138,21 @@ def write_report(path, corners, results, failures, sigmas, command):
         f"(`signoff sim {OFFSETS} demodulator comparator`). The residual is Re(V(MON)) of the model at 12.5 MHz "
         "for the injector's fundamental (injector bench at the corner) as a current into INJ, in phase with the "
         "steering. The record leaves out the decision noise, the injector's harmonics and its output impedance. "
-        "The error is the distance of the final code from the model's best code at 12.5 MHz.",
+        "The error is the distance of the final code from the model's best code at 12.5 MHz. The MON null is the "
+        "fractional code where the residual changes sign, linear between codes; where it lies close to a code, the "
+        "offsets decide between that code and the one below.",
         "",
-        "| Corner | Best code | One LSB at MON (uV) | Injector (uA) | Error 0 | Error 1 | Error 2 | Error 3 or more | Worst error |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Best code | MON null (code) | One LSB at MON (uV) | Injector (uA) | Error 0 | Error 1 | Error 2 "
+        "| Error 3 or more | Worst error |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         if corner in results:
             result = results[corner]
             counts = result["histogram"]
             more = sum(count for error, count in counts.items() if error >= 3)
-            lines.append(f"| {corner} | {result['best']} | {result['lsb_uv']:.1f} | {result['injector_ua']:.2f} | "
+            null = "none" if result["null"] is None else f"{result['null']:.2f}"
+            lines.append(f"| {corner} | {result['best']} | {null} | {result['lsb_uv']:.1f} | {result['injector_ua']:.2f} | "
                          f"{counts.get(0, 0)} | {counts.get(1, 0)} | {counts.get(2, 0)} | {more} | {result['worst']} |")
     if failures:
         lines += ["", "## Failures", ""]
@@ -182,8 +186,10 @@ def main(argv=None):
             finals = [search(residual_uv, offset) for offset in demod + comparator]
             errors = [abs(final - best) for final in finals]
             results[corner] = {"best": best, "histogram": histogram(errors), "worst": max(errors),
-                               "lsb_uv": float(np.median(np.abs(np.diff(residual_uv)))), "injector_ua": amplitude}
-        except (RecordError, model_sweep.RecordError, bench.BenchError, model_fit.FitError, OSError, ValueError) as error:
+                               "lsb_uv": float(np.median(np.abs(np.diff(residual_uv)))), "injector_ua": amplitude,
+                               "null": measure.null_position(residual_uv)}
+        except (RecordError, model_sweep.RecordError, bench.BenchError, model_fit.FitError, measure.MeasureError, OSError,
+                ValueError) as error:
             failures[corner] = str(error)
         print(f"{corner}: {'failed, ' + failures[corner] if corner in failures else results[corner]['histogram']}")
     write_report(arguments.report, arguments.corners, results, failures, sigmas, "make model-calibration")
