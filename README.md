@@ -98,7 +98,10 @@ in signoff/pending failed. Python packages: `python3 -m pip install -r requireme
 Other targets: `make rtl` builds the co-simulated logic, `make layout` draws guard_core
 into build/layout/, `make magic-drc` checks it in Magic, `make picture` renders
 doc/guard_core.png, `make crossings` runs the crossing corners once, and `make substrate`
-rewrites the bench substrate network from its geometry (about a minute).
+rewrites the bench substrate network from its geometry (about a minute). `make model` compiles
+the Verilog-A model with OpenVAF into build/model/. `make model-sweep` and `make model-calibration`
+make the model's records (doc/model_records.md, doc/model_calibration.md), which are too long
+for CI.
 
 The layout needs KLayout 0.30 (its `klayout` binary runs the kit's PCells) and Magic 8.3
 with the kit's setup.
@@ -123,10 +126,12 @@ with the kit's setup.
 | circuits/ | one SPICE subcircuit per block, estimated wire loads of the undrawn blocks in circuits/wires/ |
 | layout/ | the klayout.db script that draws guard_core, and its picture script |
 | crossings/ | the configuration of the crossing runs, recorded in doc/crossings.md |
+| models/ | the Verilog-A model of the guard core and the demodulator |
+| records/ | the configuration of the offset runs behind the model's calibration record |
 | rtl/ | cal_sar and its d_cosim wrapper |
-| benches/ | ngspice decks, the calibration command bench, the generated substrate network |
-| tools/ | substrate solver, measurement code, Magic DRC check, typical-corner table |
+| benches/ | ngspice decks, the calibration and model command benches, the generated substrate network |
+| tools/ | substrate solver, measurement code, model fits and records, Magic DRC check, typical-corner table |
 | substrate/ | the substrate geometry |
 | signoff/ | sign-off configuration, the locked limits, the pending list |
 | tests/ | pytest tests, the logic testbench, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | substrate note, design review table, design failures, crossings, core picture |
+| doc/ | substrate note, design review table, design failures, crossings, model records, core picture |
