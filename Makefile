@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
-BENCHES := calibration isolation loop headroom power noise demodulator comparator injector
+BENCHES := calibration isolation loop headroom power noise demodulator comparator injector model
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -56,7 +56,7 @@ substrate:
 
 # TYPICAL-CORNER RESULTS
 # Figures of every bench at tt (guard_core extracted); a missed row is marked, a bench that can't run fails.
-typical: rtl layout
+typical: rtl layout model
 	@tools/typical.sh $(BENCHES)
 
 # CROSSINGS
@@ -68,7 +68,7 @@ crossings: rtl layout
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $$config"; signoff run $$config || exit 1; \
 	done
