@@ -3,13 +3,13 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
-BENCHES := calibration isolation loop headroom power noise demodulator comparator injector
+BENCHES := calibration isolation loop headroom power noise demodulator comparator injector model
 
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl flow layout magic-drc picture plots substrate typical crossings test signoff check clean
+.PHONY: all rtl flow layout model model-sweep model-calibration magic-drc picture plots substrate typical crossings test signoff check clean
 
-all: rtl layout
+all: rtl layout model
 
 # LOGIC
 rtl: build/rtl/cal_sar_cosim.vvp
@@ -21,6 +21,25 @@ build/rtl/cal_sar_cosim.vvp: rtl/cal_sar_cosim.sv rtl/cal_sar.sv
 # Stock OpenROAD flow on sg13g2_stdcell, slow and fast corners, under build/flow (a few minutes).
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# MODEL
+model: build/model/tether_guard.osdi
+
+build/model/tether_guard.osdi: models/tether_guard.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+	sha256sum $< > $@.source
+
+# MODEL RECORDS
+# The fitted model's improvement at every code from 1 to 500 MHz at tt, slow and fast (a few
+# minutes); the tables go to doc/records and the summary to doc/model_records.md, failures too.
+model-sweep: rtl layout model
+	$(PYTHON) tools/model_sweep.py
+
+# The calibration over 200 draws of the demodulator's and comparator's offsets, with their sigmas
+# from ten seeds of the block benches (about 15 minutes); the record goes to doc/model_calibration.md.
+model-calibration: rtl layout model
+	$(PYTHON) tools/model_calibration.py
 
 # LAYOUT
 layout: build/layout/guard_core.gds
@@ -52,7 +71,7 @@ substrate:
 
 # TYPICAL-CORNER RESULTS
 # Figures of every bench at tt (guard_core extracted); a missed row is marked, a bench that can't run fails.
-typical: rtl layout
+typical: rtl layout model
 	@tools/typical.sh $(BENCHES)
 
 # CROSSINGS
@@ -64,7 +83,7 @@ crossings: rtl layout
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  echo "== $$config"; signoff run $$config || exit 1; \
 	done
