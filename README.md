@@ -56,7 +56,8 @@ stretch rows gate nothing. doc/datasheet.md gives the same results with the cros
 | loop_gain | at most 0.5 | 0.30 | 0.54 | 0.17 | 0.29 | 0.54 | 0.18 | met at tt and fast, open |
 | headroom (row at slow) | at least 30 mV | 12.1 mV | no figure | no figure | | no figure | | open |
 | power (row at tt) | at most 3.6 mW | 0.59 mW | 0.49 mW | 0.97 mW | 0.59 mW | | | met |
-MODEL_README_ROW
+| model_agreement (model against transistors at 100 MHz, model bench) | at most 1.5 dB | | | | 0.79 dB | 0.38 dB | 0.25 dB | met |
+| sense_decoupling (project), model's input conductance times R_SS | at least 2 | | | | 2.93 | 2.70 | 2.30 | met |
 | logic_bench, logic_reset (RTL, Icarus) | 0 failures, 0 unknown outputs | | | | 0, 0 | | | met |
 | flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 ns; none | | | | 0.75 ns, 0.18 ns, 0 | | | met |
 | comparator_offset (project), 10 samples at tt | at most 1.35 mV sigma | | | | 1.07 mV | | | met |

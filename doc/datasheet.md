@@ -105,7 +105,6 @@ run: the rows without a corner list there run at one corner or over mismatch sam
 | headroom, sense amplitude at 300 MHz for a 1 dB drop | at least 30 mV (slow) | 12.1 mV | none | none | 16.0 mV | none | 83.9 mV |
 | power while guarding, CAL_EN low, code 16 | at most 3.6 mW (tt) | 0.59 mW | 0.49 mW | 0.97 mW | 0.59 mW | | |
 | decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.15 | 0.44 |
-| MODEL_ROW
 
 "none": the improvement did not fall by 1 dB up to the largest drive, because the best code
 lies at the end of the range and the guard has no null to lose. The limits are the
@@ -152,6 +151,39 @@ Isolation in dB at the isolation bench's best code:
 | tt, bcs resistors and capacitors | 13.4 dB, 31 | 0.28 | 0.53 |
 
 The injector, demodulator and comparator held their rows at every crossing.
+
+### Model
+
+models/tether_guard.va is a Verilog-A model of the guard core with its bias and of the
+sign demodulator, compiled by OpenVAF (`make model`). It is linear about its operating
+point: M1's current and input conductance at SENSE with the bias's low-frequency pole, the
+chain's gain (a fixed share plus one unit a code), a low-frequency doublet, the MR zero
+with the pole above it, the P pole that grows with the selected gates, the X pole, the
+follower's output conductance at FB, REF's low-pass, and the demodulator's gain and offset
+into its two reset capacitors. The model bench (benches/model.py) fits its parameters at
+each corner from block runs on the extracted core and the schematic demodulator, then puts
+model and transistors on the same substrate network (MON and INJ unloaded in both) and
+compares the improvement at 100 MHz at each one's best code. Figures of the model bench
+(`signoff sim signoff/tether_guard.toml model --corner tt,slow,fast`, 2026-12-23):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| model_agreement, model against transistors at 100 MHz (at most 1.5 dB) | 0.79 dB | 0.38 dB | 0.25 dB |
+| improvement at 100 MHz at the best code, model | 24.8 dB, code 15 | -3.3 dB, code 0 | 6.1 dB, code 31 |
+| the same, extracted core | 24.0 dB, code 15 | -2.9 dB, code 3 | 5.8 dB, code 31 |
+| sense_decoupling (project): input conductance times R_SS, model (at least 2) | 2.93 | 2.70 | 2.30 |
+| fitted gain at code 0, gain a code | 1.128, 0.0401 | 5.06, 0.0311 | 0.454, 0.0133 |
+| fitted MR zero, P pole at code 0 | 351 MHz, 1064 MHz | 19.9 MHz, 20.6 MHz | 471 MHz, 1054 MHz |
+
+At slow the fitted zero and P pole nearly cancel, so there they are fitting figures rather
+than physical ones; the transistors' improvement at 12.5 MHz steps by bit there, which the
+model's one-unit-a-code gain does not follow, and the two best codes (0 and 3) lie within
+0.1 dB of each other.
+
+Records too long for CI use the model (`make model-sweep`, doc/model_records.md, and
+`make model-calibration`, doc/model_calibration.md, both run on 2026-12-23). On the model,
+the least improvement from 1 to 300 MHz at the worse neighbour of the best code is 11.4 dB
+at tt, -6.7 dB at slow and 5.7 dB at fast (at 500 MHz, 2.8 dB at tt).
 
 ## Calibration
 
@@ -208,7 +240,14 @@ for nulls between codes and with a quarter LSB of decision offset, with resets i
 mid-search and a stopped clock, and found no failure in 7750 checks and no unknown output
 after reset.
 
-MODEL_CAL
+**Calibration over 200 offset draws (model).** `make model-calibration` runs the 5-bit
+search on the model's in-phase residual at MON with 200 draws of the demodulator's offset
+(sigma 3.8 uV at MON) and the comparator's (sigma 1.07 mV at its input), both from ten
+seeds of the block benches at tt. At tt 77 draws end on the best code and 123 one LSB
+below it, because the model's MON null lies at code 15.01, so the offsets decide between
+14 and 15; none is further off. At slow and fast every draw ends on the end code that is
+also the best. The record leaves out decision noise, the injector's harmonics and its
+output impedance (doc/model_calibration.md).
 
 ## Integration rules
 
@@ -260,4 +299,19 @@ common centroid ringed by dummies):
 
 ## Open items
 
-OPEN_ITEMS
+signoff/pending lists every open item with its best figure; CI prints it. In short:
+
+- **Guard core at slow and fast.** isolation_improvement, function, calibration_accuracy,
+  calibration_mismatch, yield_100mhz, loop_gain and headroom are met at tt only or not at
+  all, because the follower core has no null inside the code range at slow and fast
+  (doc/design_review.rst, D1). A re-injecting core built by ratios lost the 300 MHz band
+  edge in three recorded attempts (doc/failures.md); its next attempt (review rows D3 to
+  D7) is open (core_redesign), with the core's phase row (core_phase).
+- **Decision noise.** One LSB at MON is about one decision-noise rms at tt (decision_snr).
+- **P-well sheet.** The bench network leaves the p-well out (pwell_sheet).
+- **Crossings.** The misses at the crossings belong to the guard core (crossings).
+- **Idle nodes.** The benches keep a 1 Gohm shunt on every node (idle_nodes).
+
+What was not run: the schematic columns leave out the mismatch rows; the other analog
+blocks are not drawn, so no extracted figure exists for them; the flow's GDS was not put
+through KLayout's DRC or LVS; the transients carry no device noise.
