@@ -251,6 +251,9 @@ output impedance (doc/model_calibration.md).
 
 ## Integration rules
 
+The substrate figures below come from the substrate solver's runs recorded in
+doc/substrate.md (tools/substrate.py, on the bench geometry of substrate/geometry.toml).
+
 - **Rings.** Square rings centred on the victim. FB is 2 um wide with its inner edge 12 um
   from the victim's centre; SENSE is 2 um wide and 24 um outside FB (inner edge 38 um from
   the centre). With the rings 2 um apart no ring drive nulls the victim
