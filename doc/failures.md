@@ -250,3 +250,17 @@ sample 1 and to source stepping and a transient operating point in sample 3. The
 stopped there. The remaining candidate is the follower core's X at slow, where M5 and M6
 carry no current (review D1, D2), so removing rshunt waits for the core redesign.
 
+
+## Model
+
+**Model demodulator 14.6 % low (tt).** The model's REF low-pass took its share of the tone
+without the bench's 40 kohm tone source. With the source in the fit, the model's window
+agrees with the transistors' within 0.17 % (model bench, `demod_check_pct`).
+
+**Core sweep of the model bench took 66 s of CPU.** The idle demodulator on MON cost most
+of it through gmin stepping at each of the 32 operating points. The core decks leave MON
+unloaded for model and transistors alike, and the demodulator is fitted in its own window.
+
+**Chain fit without a code-dependent P pole.** A fit with fixed poles left 4.9 % of residual
+at slow and a negative gain per code. P's time constant grows with the selected gates of
+the code array; with pole1 growing with the code the residual is 1.6 % at slow.
