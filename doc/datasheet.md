@@ -89,22 +89,26 @@ estimated wire loads. The extracted columns come from the clean-clone CI run (`.
 `signoff run signoff/tether_guard.toml`) of 2026-12-23, with guard_core simulated from its
 extracted layout (capacitance only) and the other blocks schematic. Blank cells were not
 run: the rows without a corner list there run at one corner or over mismatch samples only.
+The model columns come from `make model-sweep` (2026-12-23, doc/model_records.md): the
+model fitted at each corner by the model bench, on the same substrate network with MON and
+INJ unloaded, at the worse neighbour of the model's best code at 12.5 MHz; the model's calibration errors come from `make model-calibration` (2026-12-23,
+doc/model_calibration.md), without decision noise.
 
-| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast |
-|---|---|---|---|---|---|---|---|
-| isolation_improvement, 1 to 300 MHz, worse neighbour of the best code | at least 10 dB | 15.7 dB | -6.5 dB | 5.8 dB | 12.2 dB | -6.9 dB | 5.7 dB |
-| best code of the isolation bench (0 to 31) | | 15 | 0 | 31 | 15 | 3 | 31 |
-| isolation_improvement_500mhz (stretch) | at least 10 dB | 7.6 dB | -6.5 dB | 5.8 dB | 4.6 dB | -6.9 dB | 5.7 dB |
-| isolation_midcode (stretch), code 16 | at least 6 dB | 15.7 dB | -7.6 dB | 3.4 dB | 12.2 dB | -7.7 dB | 3.3 dB |
-| function, transient after calibration, worst of 10, 100 and 250 MHz | at least 10 dB | 20.2 dB | -6.0 dB | 7.2 dB | 14.0 dB | -4.6 dB | 7.1 dB |
-| calibration_accuracy, calibrated code against the AC sweep's best | at most 1 LSB | 1 | 31 | 0 | 0 | 26 | 0 |
-| calibration_time, reset release to DONE | at most 2 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us |
-| calibration_mismatch, 5 samples at tt | at most 1 LSB | | | | 0, 1, 2, 1, 3 | | |
-| yield_100mhz, 30 samples at slow | at least 8 dB | | | | | -5.6 to 6.2 dB | |
-| loop_gain, largest of codes 0, 16 and 31 | at most 0.5 | 0.30 | 0.54 | 0.17 | 0.29 | 0.54 | 0.18 |
-| headroom, sense amplitude at 300 MHz for a 1 dB drop | at least 30 mV (slow) | 12.1 mV | none | none | 16.0 mV | none | 83.9 mV |
-| power while guarding, CAL_EN low, code 16 | at most 3.6 mW (tt) | 0.59 mW | 0.49 mW | 0.97 mW | 0.59 mW | | |
-| decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.15 | 0.44 |
+| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Model tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|---|---|
+| isolation_improvement, 1 to 300 MHz, worse neighbour of the best code | at least 10 dB | 15.7 dB | -6.5 dB | 5.8 dB | 12.2 dB | -6.9 dB | 5.7 dB | 11.4 dB | -6.7 dB | 5.7 dB |
+| best code of the isolation bench (0 to 31) | | 15 | 0 | 31 | 15 | 3 | 31 | 15 | 0 | 31 |
+| isolation_improvement_500mhz (stretch) | at least 10 dB | 7.6 dB | -6.5 dB | 5.8 dB | 4.6 dB | -6.9 dB | 5.7 dB | 2.8 dB | -6.7 dB | 5.7 dB |
+| isolation_midcode (stretch), code 16 | at least 6 dB | 15.7 dB | -7.6 dB | 3.4 dB | 12.2 dB | -7.7 dB | 3.3 dB | 11.4 dB | -7.6 dB | 3.2 dB |
+| function, transient after calibration, worst of 10, 100 and 250 MHz | at least 10 dB | 20.2 dB | -6.0 dB | 7.2 dB | 14.0 dB | -4.6 dB | 7.1 dB |  |  |  |
+| calibration_accuracy, calibrated code against the AC sweep's best | at most 1 LSB | 1 | 31 | 0 | 0 | 26 | 0 |  |  |  |
+| calibration_time, reset release to DONE | at most 2 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us |  |  |  |
+| calibration_mismatch, 5 samples at tt (model: 200 offset draws) | at most 1 LSB | | | | 0, 1, 2, 1, 3 | | | 0 or 1 | 0 | 0 |
+| yield_100mhz, 30 samples at slow | at least 8 dB | | | | | -5.6 to 6.2 dB | |  |  |  |
+| loop_gain, largest of codes 0, 16 and 31 | at most 0.5 | 0.30 | 0.54 | 0.17 | 0.29 | 0.54 | 0.18 |  |  |  |
+| headroom, sense amplitude at 300 MHz for a 1 dB drop | at least 30 mV (slow) | 12.1 mV | none | none | 16.0 mV | none | 83.9 mV |  |  |  |
+| power while guarding, CAL_EN low, code 16 | at most 3.6 mW (tt) | 0.59 mW | 0.49 mW | 0.97 mW | 0.59 mW | | |  |  |  |
+| decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.15 | 0.44 |  |  |  |
 
 "none": the improvement did not fall by 1 dB up to the largest drive, because the best code
 lies at the end of the range and the guard has no null to lose. The limits are the
