@@ -51,7 +51,7 @@ stretch rows gate nothing. doc/datasheet.md gives the same results with the cros
 | calibration_time | at most 2 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | met |
 | function_typical | at least 10 dB | 20.2 dB | | | 14.0 dB | | | met |
 | function | at least 10 dB | 20.2 dB | -6.0 dB | 7.2 dB | 14.0 dB | -4.6 dB | 7.1 dB | met at tt, open |
-| calibration_mismatch, 5 samples at tt | at most 1 LSB | | | | 0, 1, 2, 1, 3 | | | open |
+| calibration_mismatch, 5 samples at tt | at most 1 LSB | | | | 1, 1, 2, 1, 3 | | | open |
 | yield_100mhz, 30 samples at slow | at least 8 dB | | | | | -5.6 to 6.2 dB | | open |
 | loop_gain | at most 0.5 | 0.30 | 0.54 | 0.17 | 0.29 | 0.54 | 0.18 | met at tt and fast, open |
 | headroom (row at slow) | at least 30 mV | 12.1 mV | no figure | no figure | | no figure | | open |
@@ -64,7 +64,7 @@ stretch rows gate nothing. doc/datasheet.md gives the same results with the cros
 | demodulator_half_lsb (project) | at least 4.05 mV | | | | 6.66 mV | 5.25 mV | 4.19 mV | met |
 | demodulator_offset (project), at MON | at most 15 uV | | | | 2.7 uV | 10.9 uV | 2.6 uV | met |
 | demodulator_sign (project) | at least 1 | | | | 1 | 1 | 1 | met |
-| decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.15 | 0.44 | open |
+| decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.09 | 0.44 | open |
 | injector_tone (project) | at least 15 uA | | | | 16.9 uA | 15.3 uA | 17.9 uA | met |
 | headroom_reference (project) | at most 0.3 dB | 0.006 dB | 0.006 dB | 0.001 dB | 0.006 dB | 0.003 dB | 0.001 dB | met |
 
@@ -80,7 +80,7 @@ At the typical corner the whole circuit calibrates from the supply ramp to the b
 (15) and guards by 14.0 dB in transient at the worst of 10, 100 and 250 MHz. The slow and
 fast corners are open, because the follower core has no null inside the code range there
 (doc/design_review.rst, D1, and doc/failures.md). The calibration bench takes about 330 s
-of CPU at tt, in two ngspice sessions of one circuit. CI took 23 minutes on 8 cores.
+of CPU at tt, in two ngspice sessions of one circuit. CI took 24 minutes on 8 cores.
 
 ## Layout
 

@@ -103,12 +103,12 @@ doc/model_calibration.md), without decision noise.
 | function, transient after calibration, worst of 10, 100 and 250 MHz | at least 10 dB | 20.2 dB | -6.0 dB | 7.2 dB | 14.0 dB | -4.6 dB | 7.1 dB |  |  |  |
 | calibration_accuracy, calibrated code against the AC sweep's best | at most 1 LSB | 1 | 31 | 0 | 0 | 26 | 0 |  |  |  |
 | calibration_time, reset release to DONE | at most 2 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us |  |  |  |
-| calibration_mismatch, 5 samples at tt (model: 200 offset draws) | at most 1 LSB | | | | 0, 1, 2, 1, 3 | | | 0 or 1 | 0 | 0 |
+| calibration_mismatch, 5 samples at tt (model: 200 offset draws) | at most 1 LSB | | | | 1, 1, 2, 1, 3 | | | 0 or 1 | 0 | 0 |
 | yield_100mhz, 30 samples at slow | at least 8 dB | | | | | -5.6 to 6.2 dB | |  |  |  |
 | loop_gain, largest of codes 0, 16 and 31 | at most 0.5 | 0.30 | 0.54 | 0.17 | 0.29 | 0.54 | 0.18 |  |  |  |
 | headroom, sense amplitude at 300 MHz for a 1 dB drop | at least 30 mV (slow) | 12.1 mV | none | none | 16.0 mV | none | 83.9 mV |  |  |  |
 | power while guarding, CAL_EN low, code 16 | at most 3.6 mW (tt) | 0.59 mW | 0.49 mW | 0.97 mW | 0.59 mW | | |  |  |  |
-| decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.15 | 0.44 |  |  |  |
+| decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.09 | 0.44 |  |  |  |
 
 "none": the improvement did not fall by 1 dB up to the largest drive, because the best code
 lies at the end of the range and the guard has no null to lose. The limits are the
@@ -213,7 +213,7 @@ with INT_RST high, the first for 4. After DONE the code holds and CLK may stop.
 whole-circuit transient of the calibration bench, extracted core, CI run of 2026-12-23).
 
 **Accuracy.** At tt the calibrated code equals the best code of the 32-code AC sweep (15;
-extracted core). Over five mismatch samples at tt the error was 0, 1, 2, 1 and 3 LSB (row
+extracted core). Over five mismatch samples at tt the error was 1, 1, 2, 1 and 3 LSB (row
 calibration_mismatch, at most 1 LSB: open). At slow and fast the best code lies at the end
 of the range and the search has no null to find (26 LSB at slow, 0 at fast, where the
 search ends at code 31 as the sweep does).
@@ -233,7 +233,7 @@ noise, weighted by the chopping harmonics and integrated over the 160 ns window,
 injector enabled. At tt (extracted core, CI run of 2026-12-23) one LSB of in-phase tone at
 MON is 109 uV against 104 uV rms of decision noise, a ratio of 1.05 against the project's
 row of 3 (decision_snr, open); at slow and fast, where the null lies outside the code range,
-the ratio is 0.15 and 0.44 at the end codes. The five mismatch samples' transients also
+the ratio is 0.09 and 0.44 at the end codes. The five mismatch samples' transients also
 show MON's DC moving by up to 2.8 mV between consecutive trial codes (mon_step_uv, sample
 3) against 48 to 72 uV of tone for half an LSB, and in samples 3 and 5 one window decided
 against the sign that the AC sweep gives (wrong_decisions).
