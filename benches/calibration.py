@@ -69,19 +69,6 @@ class BenchError(RuntimeError):
     """A failure that voids the run."""
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment {', '.join(missing)}; run through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
-    return folder, header.resolve(), netlist.resolve(), float(os.environ["SIGNOFF_VDD"])
-
-
 def check_model():
     """A missing model hangs ngspice, and a stale one tests other logic."""
     if not MODEL.is_file():
@@ -292,7 +279,7 @@ def transient_results(folder, vdd, currents):
 
 def main():
     try:
-        folder, header, netlist, vdd = environment()
+        folder, header, netlist, vdd = measure.signoff_environment()
         folder.mkdir(parents=True, exist_ok=True)
         check_model()
         decks = write_decks(folder, header, netlist, vdd)

@@ -54,19 +54,6 @@ class BenchError(RuntimeError):
     """A failure that voids the run."""
 
 
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"missing environment {', '.join(missing)}; run through signoff")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"missing file {path}")
-    return folder, header.resolve(), netlist.resolve(), float(os.environ["SIGNOFF_VDD"])
-
-
 def check_model():
     """A missing model fails the run, and a stale one would test other equations.
 
@@ -159,6 +146,18 @@ def simulate(folder, deck, marker):
 
 # RESULTS
 
+def run_model(record, folder, name, control, marker):
+    """The model fitted at one corner (a record of its parameters), alone on the substrate network."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "corner.spice"
+    header.write_text(f".param vdd={record['vdd']}\n.param rho_sub={record['rho_sub']}\n.temp {record['temp']}\n")
+    tokens = {"HEADER": header, "NETLIST": "", "ROOT": ROOT, "AMPLITUDE_UV": AMPLITUDE_UV,
+              "PREAMBLE": f".control\npre_osdi {OSDI}\n.endc", "CONTROL": control,
+              "PARAMETERS": model_line(record["parameters"])}
+    deck = write_deck(CORE_DECK, "model", folder / f"{name}.sp", tokens)
+    return simulate(folder, deck, marker)
+
+
 def core_results(folder, text):
     """Operating points, the two-port sweeps and the spot improvements of one core session."""
     blocks = measure.read_blocks(text)
@@ -234,7 +233,7 @@ def model_check(parameters, core):
 
 def main():
     try:
-        folder, header, netlist, vdd = environment()
+        folder, header, netlist, vdd = measure.signoff_environment()
         check_model()
         preamble = f".control\npre_osdi {OSDI}\n.endc"
         runs = {}

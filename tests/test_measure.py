@@ -244,3 +244,26 @@ def test_worst_both_orders():
         measure.worst({})
     with pytest.raises(MeasureError):
         measure.worst({"a": math.nan, "b": 1.0})
+
+
+# SIGNOFF ENVIRONMENT
+
+def test_signoff_environment_reads_the_four_names(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+               "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.08"}
+    folder, got_header, got_netlist, vdd = measure.signoff_environment(environ)
+    assert (folder, got_header, got_netlist, vdd) == (tmp_path, header.resolve(), netlist.resolve(), 1.08)
+
+
+def test_signoff_environment_fails_on_a_missing_name_or_file(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_VDD": "1.2"}
+    with pytest.raises(measure.MeasureError, match="SIGNOFF_NETLIST"):
+        measure.signoff_environment(environ)
+    environ["SIGNOFF_NETLIST"] = str(tmp_path / "absent.spice")
+    with pytest.raises(measure.MeasureError, match="missing file"):
+        measure.signoff_environment(environ)

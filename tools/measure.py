@@ -1,7 +1,9 @@
 """Measurements of the calibration bench: ngspice output reading, codes, windows, tones."""
 
 import math
+import os
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -15,6 +17,21 @@ class MeasureError(ValueError):
 
 
 # READING NGSPICE OUTPUT
+
+def signoff_environment(environ=None):
+    """The run folder, header, netlist and supply that signoff gives a command bench."""
+    environ = os.environ if environ is None else environ
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not environ.get(name)]
+    if missing:
+        raise MeasureError(f"missing environment {', '.join(missing)}; run through signoff")
+    folder = Path(environ["SIGNOFF_DIR"])
+    header, netlist = Path(environ["SIGNOFF_HEADER"]), Path(environ["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"missing file {path}")
+    return folder, header.resolve(), netlist.resolve(), float(environ["SIGNOFF_VDD"])
+
 
 def read_blocks(text):
     """Blocks of 'name = value' lines after 'SWEEP kind code' markers, as {(kind, code): {name: value}}.

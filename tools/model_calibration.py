@@ -83,14 +83,7 @@ def control():
 
 def responses(record, folder):
     """The model's best code at 12.5 MHz and Re(V(MON)) per ampere into INJ at each code."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "corner.spice"
-    header.write_text(f".param vdd={record['vdd']}\n.param rho_sub={record['rho_sub']}\n.temp {record['temp']}\n")
-    tokens = {"HEADER": header, "NETLIST": "", "ROOT": ROOT, "AMPLITUDE_UV": bench.AMPLITUDE_UV,
-              "PREAMBLE": f".control\npre_osdi {bench.OSDI}\n.endc", "CONTROL": control(),
-              "PARAMETERS": bench.model_line(record["parameters"])}
-    deck = bench.write_deck(bench.CORE_DECK, "model", folder / "calibration.sp", tokens)
-    bench.simulate(folder, deck, "CALIBRATION DONE")
+    bench.run_model(record, folder, "calibration", control(), "CALIBRATION DONE")
     victim, baseline, monitor = [], [], []
     for code in range(CODES):
         _, aggressor = model_fit.read_sweep(folder / f"aggressor_{code}.txt")

@@ -63,14 +63,7 @@ def control():
 
 def sweep(record, folder):
     """Improvement in dB, [code, frequency], and the frequencies, from the model alone on the substrate network."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "corner.spice"
-    header.write_text(f".param vdd={record['vdd']}\n.param rho_sub={record['rho_sub']}\n.temp {record['temp']}\n")
-    tokens = {"HEADER": header, "NETLIST": "", "ROOT": ROOT, "AMPLITUDE_UV": bench.AMPLITUDE_UV,
-              "PREAMBLE": f".control\npre_osdi {bench.OSDI}\n.endc", "CONTROL": control(),
-              "PARAMETERS": bench.model_line(record["parameters"])}
-    deck = bench.write_deck(bench.CORE_DECK, "model", folder / "sweep.sp", tokens)
-    bench.simulate(folder, deck, "SWEEP DONE")
+    bench.run_model(record, folder, "sweep", control(), "SWEEP DONE")
     rows, frequency = [], None
     for code in range(CODES):
         parts = [model_fit.read_sweep(folder / f"{name}_{code}.txt") for name in ("cal", "band", "top")]
