@@ -23,6 +23,7 @@ CORE_DECK = ROOT / "benches" / "model_core.sp"
 DEMOD_DECK = ROOT / "benches" / "model_demod.sp"
 SOURCE = ROOT / "models" / "tether_guard.va"
 OSDI = ROOT / "build" / "model" / "tether_guard.osdi"
+PREAMBLE = f".control\npre_osdi {OSDI}\n.endc"   # loads the compiled model before the netlist
 KIT_INIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 CODES = 32
 F_BEST = 12.5e6
@@ -152,7 +153,7 @@ def run_model(record, folder, name, control, marker):
     header = folder / "corner.spice"
     header.write_text(f".param vdd={record['vdd']}\n.param rho_sub={record['rho_sub']}\n.temp {record['temp']}\n")
     tokens = {"HEADER": header, "NETLIST": "", "ROOT": ROOT, "AMPLITUDE_UV": AMPLITUDE_UV,
-              "PREAMBLE": f".control\npre_osdi {OSDI}\n.endc", "CONTROL": control,
+              "PREAMBLE": PREAMBLE, "CONTROL": control,
               "PARAMETERS": model_line(record["parameters"])}
     deck = write_deck(CORE_DECK, "model", folder / f"{name}.sp", tokens)
     return simulate(folder, deck, marker)
@@ -235,7 +236,6 @@ def main():
     try:
         folder, header, netlist, vdd = measure.signoff_environment()
         check_model()
-        preamble = f".control\npre_osdi {OSDI}\n.endc"
         runs = {}
         for side in ("transistors", "model"):
             runs[side] = folder / side
@@ -256,7 +256,7 @@ def main():
         parameters, fit_rms, demodulator = fit(transistors, window)
 
         # MODEL RUNS
-        model_tokens = {**tokens, "PREAMBLE": preamble, "PARAMETERS": model_line(parameters)}
+        model_tokens = {**tokens, "PREAMBLE": PREAMBLE, "PARAMETERS": model_line(parameters)}
         core_deck = write_deck(CORE_DECK, "model", runs["model"] / "core.sp", {**model_tokens, "CONTROL": core_control()})
         text, model_cpu = simulate(folder, core_deck, "CORE DONE")
         model = core_results(runs["model"], text)

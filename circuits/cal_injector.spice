@@ -104,8 +104,9 @@ XOMP VMP ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 XOMP2 VMP2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 XOMN VMN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 XOMN2 VMN2 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
-* The stack nodes of the gated gates and the counter's stage-2 nodes have both their
-* devices off while disabled (PHB and ENB high, CK low), so each gets a tie of its own.
+* While disabled (PHB and ENB high, CK low) the stack nodes of the gated gates have both
+* their devices off, and the counter's stage-2 nodes hang a threshold below VDD from their
+* NMOS with its pull-down off, so each gets a tie of its own.
 XOPG PG1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down, PG2 follows through XG8
 XOPC PC1 ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; idle pull-down
 XOD1 TD1 EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; idle pull-up, TC1 is high while CK is low

@@ -242,8 +242,8 @@ gmin of 1e-11, more iterations (itl1 1000) and more gmin and source steps were n
 this is a Newton path through the stopped counter, not a floating node. The benches keep
 rshunt = 1e9 until the counter gets a static clear that holds every stage.
 Next attempt: the injector's stack nodes that had both devices off while disabled (PG1 and
-PG2 of the phase gate, PC1 of the clock gate, TD1 to TD3 of the counter's second stages)
-got ties of their own (injector bench at tt unchanged: 16.93 uA of tone, 194 nA idle
+PG2 of the phase gate, PC1 of the clock gate) and the counter's second-stage nodes TD1 to
+TD3, which hung a threshold below VDD from their NMOS, got ties of their own (injector bench at tt unchanged: 16.93 uA of tone, 194 nA idle
 against 187). Without rshunt the spot bench at slow (`signoff sim` with rshunt removed
 from a scratch copy of the configuration, samples 1 to 3) still fell to gmin stepping in
 sample 1 and to source stepping and a transient operating point in sample 3. The runs were
