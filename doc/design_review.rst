@@ -4,8 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it. Each row below is a fault they
 showed with a concrete case (R1 to R9), a case found in a second reading (S1 to S3), or a
 case from the review of the first whole circuit (C1 to C7), with the fix and the test or
-bench figure that covers it. Every covering test and bench
-named here exists and runs in CI. Rows marked open are listed in signoff/pending.
+bench figure that covers it. The covering tests and benches of the R, S, C and D rows exist
+and run in CI; those of the E, F and G rows run on the third cut's circuit, which is not yet
+the signed-off core, and a row says so where its run does not exist yet. Rows marked open
+are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +227,151 @@ isolation --corner slow`; the others are hand estimates from device data.
      - minor
      - Open, with the next core (a start-up row from a supply ramp at slow and fast).
      - none yet
+
+Review of the third cut's plan
+------------------------------
+
+The plan's third cut (current re-injected into an rppd-terminated FB, diodes carrying k I1 by
+ratio, an XD replica, the slow corner first) was read by a reviewer who had no part in it,
+together with the scratch studies behind it. Rows E1 to E6 come from those studies and the
+landed core, rows F1 to F5 from the reviewer's cases on the first current-mode scratch core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A follower core whose X diodes carry k I1 by ratio held its best code at 16 to 20,
+       but reached only 8.0 to 8.8 dB, because about 140 fF on P against gm3 of 0.85 mS
+       put a pole near 1 GHz.
+     - blocker
+     - The follower is dropped; the third cut re-injects current into FB.
+     - isolation_improvement and core_phase at every corner; open in signoff/pending
+   * - E2
+     - X rides on FB, so X's capacitance to ground is multiplied by the array's gain
+       (36 degrees at 300 MHz in the ratio-based core).
+     - blocker
+     - Cascoded M4, k = 6, a held XD, an inductive M3 diode that cancels P's
+       capacitance. First cut of the circuit: 13.8, 14.9 and 12.7 dB at slow, tt and
+       fast (scratch schematic runs, 25 fF on P and X, 40 fF on FB). Not yet committed
+       as the signed-off core (G1, G2).
+     - the isolation bench's best_code, phase300 at P, X and FB and x_xd_mv, on the
+       third cut
+   * - E3
+     - The drawn core's wiring on P and X extracts at about 25 fF each against 5 fF
+       estimated.
+     - major
+     - Open. The next drawing puts the switches beside the array and M3, M4 beside its
+       input, with at most 12 fF each.
+     - extracted rows; the core bench
+   * - E4
+     - Every bench holds each node with a 1 Gohm shunt (rshunt).
+     - major
+     - Open on the committed core. On the third cut rshunt must go for a second reason:
+       through the 1 Mohm hold of PF it moved PF by 2.75 mV and X - XD by 16 mV at tt;
+       without it X - XD is 0.01 mV (isolation bench, schematic).
+     - every bench without rshunt; idle_nodes in signoff/pending
+   * - E5
+     - The headroom bench prints no figure at slow, where no code comes near a null.
+     - major
+     - Open, with the third cut (its null lies inside the range at every corner).
+     - headroom at slow, extracted
+   * - E6
+     - The calibration bench took 747 s of CPU at tt against a 10 minute budget.
+     - minor
+     - Open. Save only the needed nodes; print the CPU time.
+     - calibration bench's CPU time
+   * - F1
+     - MPX has no headroom at slow and its conductance takes part of M4's signal.
+     - blocker
+     - Diodes and units at L = 0.3 um lower VGS56; MPX 94 mV past its knee at slow in
+       the first cut of the circuit (PSP vds - vdss, scratch).
+     - saturation margins at every corner (not yet printed by a sign-off bench)
+   * - F2
+     - k I1 holds only if M2 follows I1 and the mirrors see equal voltages.
+     - major
+     - M3 cascoded like M4 with M3C and M4C at one density, M2 and MPX of one length
+       and finger. I2/I1 is 4.3 to 6.3 over the corners, as P's pole needs.
+     - isolation bench best_code at every corner
+   * - F3
+     - XD as a low-pass of X moves MON's DC with the code and settles late.
+     - blocker
+     - XD is an exact one-twelfth replica of X's branch whose M4 copy holds P's DC on
+       PF. Open: G1 and G2 below.
+     - x_xd_mv; mon_step_uv and wrong_decisions
+   * - F4
+     - One LSB at MON stays below three times the decision noise at slow.
+     - major
+     - Open (G5).
+     - decision_snr at every corner
+   * - F5
+     - A self-biased reference has a zero-current state.
+     - minor
+     - The third cut's bias is not self-biased (IREF mirrors, a replica on rppd). No
+       start-up row applies while that holds.
+     - none needed
+
+Review of the third cut's first circuit
+---------------------------------------
+
+A reviewer who had no part in the circuit read the specification, the plan and the first
+circuit of the third cut (guard_core and bias_tree as sized at the slow corner first), and
+ran it on the bench substrate network with 25 fF on P and X and 40 fF on FB, with the
+kit's mismatch models for the sample runs. Rows G1 to G5 are the faults shown; the
+reviewer did not run headroom, loop gain, PF's droop after DONE or MR's zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - XD's diode carries the difference of two one-twelfth replica currents through
+       one 0.6 by 0.3 um unit. Over 30 slow samples X - XD has a sigma of 29 mV (-53 to
+       +55 mV), and MON's DC steps by up to 5.2 mV from code 16 to 24 (11 mV from 0
+       to 16), against an LSB at MON of 85 to 220 uV.
+     - blocker
+     - Open. A larger replica (D/4), or a diode current not formed as a difference of
+       large currents, and a demodulator that rejects the remaining step.
+     - a mismatch run printing x_xd_mv and mon_step_uv; calibration_mismatch
+   * - G2
+     - PF does not settle in the reset. At slow the 0.15 um NMOS track switch does not
+       pass P at 0.64 V, so PF is 187 mV low when CAL_EN rises and X - XD is -211 mV
+       after code 16. At tt the core is still recovering from the supply ramp when the
+       bench's 300 ns reset ends (X - XD -127 mV after code 16).
+     - blocker
+     - Open. A track path that passes 0.5 to 0.65 V at 1.08 V and -20 C (a wide
+       transmission gate), and a reset length shown from the supply ramp at slow, fast
+       and ff at 1.08 V.
+     - calibration bench from its supply ramp, printing PF - P and X - XD
+   * - G3
+     - After each code change REF's 80 ns low-pass (slow) has 60 to 80 ns to settle, so
+       37 to 47 % of a MON step reaches the window; with G1's steps the slow samples
+       read up to 4 LSB wrong.
+     - blocker
+     - Open. REF held on a sample at the end of the settle slot, or settled within the
+       slot, and G1 mended so the step is small.
+     - demodulator bench step case; calibration bench wrong_decisions
+   * - G4
+     - Saturation margins below 50 mV at crossings and under mismatch: M3 43 mV at ff,
+       1.08 V, 85 C; M3C 49 mV at fast with rho_sub 37.5; MPXD 29 mV and MPX 38 mV in
+       slow samples.
+     - minor
+     - Open. More VDS for M3 and M3C through VBN, more margin for MPX and MPXD.
+     - margins at the crossings and in the mismatch run
+   * - G5
+     - With D = 12 the step at the null is 3.7, 3.6 and 3.0 % (slow, tt, fast), under the
+       4 to 5 % budget, and the injector gives 4.6 mV at SENSE at slow against 8 to
+       10 mV.
+     - minor
+     - Open. Fewer diode units or a re-weighted array, and more injector current.
+     - decision_snr and step_min_pct

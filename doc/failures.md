@@ -108,6 +108,64 @@ conductance is not a tenth of the array's, for example the code array moved to t
 mirror at P with fast short-channel units, or a low-impedance X driving the unit gates
 from a separate node.
 
+## Third cut of the guard core
+
+The third cut re-injects current into FB, which a kit rppd terminates, and takes every gain
+from size ratios and gm1 R_T. Its first circuit was sized at the slow corner first with
+scratch AC runs of guard_core and bias_tree on the substrate network (schematic, 25 fF on P
+and X and 40 fF on FB, worse neighbour of the best code from 1 to 300 MHz). It is not yet
+the signed-off core, because the outside review (doc/design_review.rst, G1 and G2) showed
+that it cannot calibrate as drawn.
+
+Its sizes: M1 14/0.13 um, M2 18/0.2 um (18 PMOS units of 10 uA), M3 12/0.13 um diode
+through an 11 kohm rppd to P, M4 72/0.13 um with its gate on P (k = 6), M3C and M4C at one
+density, MPX 108/0.2 um, diodes M6 and M5 of 5 and 7 units and 31 units of 0.6/0.3 um, R_T
+about 270 ohm, XD an exact twelfth of X's branch whose M4 copy holds P on a 2 pF MIM behind
+1 Mohm, VBX decoupled by five 10/10 um PMOS gates. It gave 13.8, 14.9 and 12.7 dB (slow, tt,
+fast), best codes 15, 16 and 21, margins of at least 56 mV (PSP vds - vdss), 2.13 mW in the
+core and bias, and 2.76 mW for the whole macro at tt (power bench, schematic).
+
+**Gain drooped from 1 to 10 MHz.** MPX's gate took X's swing through its Cgd, and the
+10 kohm and 0.6 pF filter on VBX passed it back into X, so the drive fell by 40 % above a few
+MHz. Fix: about 5 pF on VBX (MOS gates, 500 um2 where a MIM would take 3600 um2).
+
+**XD carried a quarter of X's signal at 1 MHz.** The first hold of P was a 330 kHz
+low-pass, so unselected units followed the signal below a few MHz and the 1 MHz
+improvement stayed near 7 dB. Fix: 1 Mohm and 2 pF, with a switch that tracks P only in
+reset.
+
+**A switch-only hold floated.** Without a resistor PF sat where the gate current of M4D
+and the switch's leakage balanced, and X - XD was 187 mV at slow. Fix: the 1 Mohm path.
+
+**The code-dependent phase spread.** With the leaky hold, codes 3 and 28 differed by 25
+to 35 degrees at 300 MHz, and neither MR's size nor the switch sizes moved it, because
+unselected units followed XD's signal. With the hold fixed the two codes differ by 15 to 30
+degrees, still above the core_phase row; M3's gate resistor sets the lead common to both.
+
+**Replica fingers.** With D = 15 the replica's fingers could not match MPX's and M4's, and
+X - XD was 16 mV at every corner. Fix: D = 12 and a twelfth of each device with the same
+finger width; X - XD is then under 0.2 mV without mismatch.
+
+**rshunt pulled the hold.** The benches' 1 Gohm shunts drew 2.75 nA through the 1 Mohm
+hold and put X - XD at -16 mV at tt. Without rshunt it is 0.01 mV (isolation bench,
+schematic, tt).
+
+**Drawn and extracted, the first circuit lost the band edge.** The first drawing of the
+third cut is DRC, LVS and Magic clean at 6024 um2, but extracts 27 fF on P and 42.5 fF on
+X, mostly strip-to-strip coupling inside the 36-finger M4C and MPX. With the extracted
+core, `signoff sim signoff/tether_guard.toml isolation` gave 6.6, 7.8 and 8.0 dB (slow, tt,
+fast), P led by 19 degrees at 300 MHz, and X - XD read -39 to -63 mV, because the benches'
+rshunt on the extraction's extra nodes pulled PF through its 1 Mohm hold. The calibration
+bench at tt ended 7 LSB from the best code (final 11, best 18), with MON stepping by 20 mV
+between trial codes and I1 25 % off the sweep's, since PF had not settled in the bench's
+300 ns reset (G2). Removing rshunt is not yet possible: without it the isolation bench's
+operating point at slow did not finish in 30 minutes, and the demodulator bench's failed.
+
+**Open after the review.** G1: X - XD has a sigma of 29 mV over 30 slow samples, because
+XD's diode is one unit carrying the difference of two large replica currents. G2: the
+0.15 um track switch does not pass P at slow, and at tt the core is still settling when the
+300 ns reset ends. Both must be mended before the core replaces the follower core.
+
 ## Calibration path
 
 **Code six LSB from the best code (tt).** The first whole-circuit run ended at code 24
