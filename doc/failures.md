@@ -182,6 +182,52 @@ but 20 uV at tt. Fix: 200 kohm and 0.21 pF, which keeps R C^2 of the capacitor a
 the same noise on REF at the tone. The offset is then 10.9, 2.0 and 0.4 uV at slow, tt and
 fast, and half an LSB gives 5.3, 6.8 and 4.4 mV.
 
+**Code step drifting through the window (open, three attempts).** A DC step of 1 mV on
+MON 80 ns before the window (the demodulator bench's step case) moved the +50 uV output by
+203, 245 and 198 uV of in-phase tone at tt, slow and fast, and 3.5 mV moved it by 710 to
+822 uV. REF's low-pass is about 85 ns at tt (224 kohm with 0.38 pF including the pair's
+gate), so MON - REF still held 306 uV of the 1 mV step at tt and 418 uV at slow as the
+window opened. Two properties of the demodulator make any change of the pair's input DC
+after the auto-zero costly. Chopping rejects it poorly: 100 uV applied 1 ns into the window
+gave 9 mV at the output (tt), about 0.65 of the same amount of in-phase tone, because the
+first half period integrates about a third less and the two phases differ by about 11 %.
+The DC also settles slowly (VCN1 and VCN2 were still moving as the window opened): 300 uV
+applied at 340, 380 and 400 ns gave 3.2, 5.1 and 6.9 mV, against 0.1 mV when present from
+the start. Note also that cal_sar changes
+every code after the first with INT_RST's rise, 60 ns before the window, not 80 ns. Attempts:
+
+1. The existing bypass switch also closed while INT_RST was high, with its 10 ns gate edge
+   and the 200 kohm low-pass kept. The step error fell to -0.3 and -0.6 uV (tt, slow), but
+   the offset went to -33 and -39 uV and half an LSB to 2.9 and 1.8 mV, because the gate
+   edge ran 10 ns into the window, where REF followed the tone and the channel charge after
+   the auto-zero had released. With the switch opened on the auto-zero's own edge, 112 kohm
+   and the MIM's bottom plate on VSS, the step error stayed at 0.2 to 0.3 uV (1.7 to 1.8 uV
+   with 60 ns of settling), but the offset was -16, -22 and -10 uV and half an LSB 3.6 mV at
+   fast. REF starts each window at MON and relaxes to MON less its leakage times R. About
+   -20 uV of it is the benches' 1 Gohm rshunt on REF and on the internal nodes of its
+   devices (0.1 nA each), and gate leakage gives +10 uV at fast without it. A smaller R
+   costs gain (3.2 mV at fast with about 80 kohm).
+2. REF held on 0.21 pF, sampled from MON while INT_RST and DEMOD_PH were both high, so the
+   switch opened 40 ns before the window and its charge went into the auto-zero. The step
+   error was -1.3 and -2.3 uV (tt, fast), but the offset was -82 uV at both, because about
+   0.3 nA of leakage and rshunt moved the held REF by 120 uV across the window (+22 uV of
+   offset at tt without rshunt). A 0.15 by 0.5 um NMOS idle tie on REF leaked 4 nA at
+   fast (reverse short-channel effect), so the switch itself held REF to MON while idle.
+3. Both pair gates sampled the same way, MON coupled to XM1's gate through 1 pF and REF
+   held on 1 pF, so that leakage and switch charge act on both gates alike. The offset was
+   14.7, 36.9 and 10.1 uV and half an LSB 5.2, 1.8 and 3.6 mV (tt, slow, fast), with step
+   errors of -1.6 to -4.2 uV. While sampling, MON carried 1.35 pF through its 40 kohm tap
+   (54 ns), so it was still moving when the switches opened, and its return arrived at the
+   pair as a DC step 40 ns before the window. With the step at 360 ns, as cal_sar changes the
+   code, only 20 ns of sampling followed it and 0.6 mV of a 1 mV step was left between MON
+   and REF.
+
+The low-pass REF stays in circuits/ and the bench prints the step case. REF tracking MON
+through the reset (attempt 1) rejects the step at every corner; what is left is to make the
+demodulator insensitive to a small DC change at the window's start (boosters that settle
+within the reset, and phases of equal length), so that REF's relaxation to its leakage
+level, now about 20 uV of offset, becomes small.
+
 **Decision noise at slow (open).** The noise bench at slow gives 178 uV of decision noise
 (60 nV per root Hz at MON, against 26 at tt). At code 0, where the slow corner's null
 sits, 82 % of MON's noise power at 12.5 MHz comes from the gate switches XSD0 to XSD4,
