@@ -266,8 +266,9 @@ landed core, rows F1 to F5 from the reviewer's cases on the first current-mode s
      - The drawn core's wiring on P and X extracts at about 25 fF each against 5 fF
        estimated.
      - major
-     - Open. The next drawing puts the switches beside the array and M3, M4 beside its
-       input, with at most 12 fF each.
+     - Open. The first drawing of the third cut puts the switches beside the array and
+       M3 and M4 beside its input, but extracts 27 fF on P and 42.5 fF on X, mostly
+       coupling inside the 36-finger M4C and MPX, and gives 6.6 to 8.0 dB extracted.
      - extracted rows; the core bench
    * - E4
      - Every bench holds each node with a 1 Gohm shunt (rshunt).
