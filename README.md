@@ -61,8 +61,8 @@ stretch rows gate nothing. doc/datasheet.md gives the same results with the cros
 | logic_bench, logic_reset (RTL, Icarus) | 0 failures, 0 unknown outputs | | | | 0, 0 | | | met |
 | flow_slack_slow, flow_slack_fast, flow_violations | at least 0 ns, 0 ns; none | | | | 0.75 ns, 0.18 ns, 0 | | | met |
 | comparator_offset (project), 10 samples at tt | at most 1.35 mV sigma | | | | 1.07 mV | | | met |
-| demodulator_half_lsb (project) | at least 4.05 mV | | | | 6.66 mV | 5.25 mV | 4.19 mV | met |
-| demodulator_offset (project), at MON | at most 15 uV | | | | 2.7 uV | 10.9 uV | 2.6 uV | met |
+| demodulator_half_lsb (project) | at least 4.05 mV | | | | 6.62 mV | 5.25 mV | 4.15 mV | met |
+| demodulator_offset (project), at MON | at most 15 uV | | | | 3.0 uV | 11.0 uV | 3.1 uV | met |
 | demodulator_sign (project) | at least 1 | | | | 1 | 1 | 1 | met |
 | decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.09 | 0.44 | open |
 | injector_tone (project) | at least 15 uA | | | | 16.9 uA | 15.3 uA | 17.9 uA | met |
@@ -70,6 +70,9 @@ stretch rows gate nothing. doc/datasheet.md gives the same results with the cros
 
 The demodulator, comparator and injector rows are block benches of schematic blocks, so
 their figures sit in the extracted columns only because they come from the CI run. The
+demodulator bench also runs a code step of 1 mV on MON 80 ns before the window, which moved
+the decision by 203, 245 and 198 uV of in-phase tone (tt, slow, fast), against the quarter
+of half an LSB it should stay within; it has no row yet (doc/failures.md). The
 logic and flow rows run once, on the RTL and the flow's netlist.
 
 signoff/guard_core.toml, the drawn core alone: KLayout DRC with no error, LVS matched,
