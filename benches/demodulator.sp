@@ -71,11 +71,7 @@ let inres1 = v(mona) - v(xda.ref)
 let inres0 = v(monp) - v(xdp.ref)
 meas tran res1 find inres1 at=420n
 meas tran res0 find inres0 at=420n
-if vp1 < -1e98 or vn1 < -1e98 or vp2 < -1e98 or vn2 < -1e98 or dp < -1e98 or dn < -1e98 or qon < -1e98 or qoff < -1e98
-  echo "demodulator bench: measure failed"
-  quit 1
-end
-if vp3 < -1e98 or vn3 < -1e98 or vp4 < -1e98 or vn4 < -1e98 or res1 < -1e98 or res0 < -1e98
+if vp1 < -1e98 or vn1 < -1e98 or vp2 < -1e98 or vn2 < -1e98 or dp < -1e98 or dn < -1e98 or qon < -1e98 or qoff < -1e98 or vp3 < -1e98 or vn3 < -1e98 or vp4 < -1e98 or vn4 < -1e98 or res1 < -1e98 or res0 < -1e98
   echo "demodulator bench: measure failed"
   quit 1
 end
