@@ -71,7 +71,7 @@ stretch rows gate nothing. doc/datasheet.md gives the same results with the cros
 The demodulator, comparator and injector rows are block benches of schematic blocks, so
 their figures sit in the extracted columns only because they come from the CI run. The
 demodulator bench also runs a code step of 1 mV on MON 80 ns before the window, which moved
-the decision by 203, 245 and 198 uV of in-phase tone (tt, slow, fast), against the quarter
+the demodulator's output by as much as 203, 245 and 198 uV of in-phase tone (tt, slow, fast), against the quarter
 of half an LSB it should stay within; it has no row yet (doc/failures.md). The
 logic and flow rows run once, on the RTL and the flow's netlist.
 

@@ -150,15 +150,16 @@ finger width; X - XD is then under 0.2 mV without mismatch.
 hold and put X - XD at -16 mV at tt. Without rshunt it is 0.01 mV (isolation bench,
 schematic, tt).
 
-**Drawn and extracted, the first circuit lost the band edge.** The first drawing of the
-third cut is DRC, LVS and Magic clean at 6024 um2, but extracts 27 fF on P and 42.5 fF on
+**Drawn and extracted, the circuit lost the band edge.** The drawing was made after the
+review's first findings, so it holds XD at a quarter of X's branch (three diode units) and
+tracks P through a transmission gate. It is DRC, LVS and Magic clean at 6024 um2, but extracts 27 fF on P and 42.5 fF on
 X, mostly strip-to-strip coupling inside the 36-finger M4C and MPX. With the extracted
 core, `signoff sim signoff/tether_guard.toml isolation` gave 6.6, 7.8 and 8.0 dB (slow, tt,
 fast), P led by 19 degrees at 300 MHz, and X - XD read -39 to -63 mV, because the benches'
 rshunt on the extraction's extra nodes pulled PF through its 1 Mohm hold. The calibration
 bench at tt ended 7 LSB from the best code (final 11, best 18), with MON stepping by 20 mV
 between trial codes and I1 25 % off the sweep's, since PF had not settled in the bench's
-300 ns reset (G2). Removing rshunt is not yet possible: without it the isolation bench's
+300 ns reset, transmission gate or not (G2). Removing rshunt is not yet possible: without it the isolation bench's
 operating point at slow did not finish in 30 minutes, and the demodulator bench's failed.
 
 **Open after the review.** G1: X - XD has a sigma of 29 mV over 30 slow samples, because
