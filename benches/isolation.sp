@@ -13,6 +13,7 @@ let r500 = vector(32)
 let gain12 = vector(32)
 let ph300 = vector(32)
 let dc = vector(5)
+let band = vector(2)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $c
   reset
@@ -31,26 +32,9 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let ph300[$c] = -180/pi*cph(v(fb)/v(sense))
   ac lin 1 3e8 3e8
   let ph300[$c] = ph300[$c] + 180/pi*cph(v(fb)/v(sense))
-  ac dec 20 1e6 5e8
-  let r = db(mag(v(vict2))/mag(v(vict)))
-  let band = r
-  let f = frequency
-  let lo = 1e9
-  let lo5 = 1e9
-  let k = 0
-  while k < length(f)
-    if real(f[k]) <= 3.0001e8
-      if real(r[k]) < lo
-        let lo = real(r[k])
-      end
-    end
-    if real(r[k]) < lo5
-      let lo5 = real(r[k])
-    end
-    let k = k + 1
-  end
-  let r300[$c] = lo
-  let r500[$c] = lo5
+  .include $ROOT/benches/band.ctl
+  let r300[$c] = band[0]
+  let r500[$c] = band[1]
 end
 
 * BEST CODE AND ITS WORSE NEIGHBOUR

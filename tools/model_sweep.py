@@ -57,6 +57,7 @@ def control():
         lines += [f"alterparam code = {code}", "reset",
                   "ac lin 1 12.5e6 12.5e6", f"wrdata cal_{code}.txt v(vict) v(vict2)",
                   "ac dec 10 1e6 4e8", f"wrdata band_{code}.txt v(vict) v(vict2)",
+                  f"ac lin 1 {BAND:g} {BAND:g}", f"wrdata edge_{code}.txt v(vict) v(vict2)",
                   f"ac lin 1 {TOP:g} {TOP:g}", f"wrdata top_{code}.txt v(vict) v(vict2)"]
     return "\n".join(lines + ['echo "SWEEP DONE"', "quit 0", ".endc"])
 
@@ -66,7 +67,7 @@ def sweep(record, folder):
     bench.run_model(record, folder, "sweep", control(), "SWEEP DONE")
     rows, frequency = [], None
     for code in range(CODES):
-        parts = [model_fit.read_sweep(folder / f"{name}_{code}.txt") for name in ("cal", "band", "top")]
+        parts = [model_fit.read_sweep(folder / f"{name}_{code}.txt") for name in ("cal", "band", "edge", "top")]
         grid = np.concatenate([part[0] for part in parts])
         if frequency is None:
             frequency = grid
@@ -84,9 +85,12 @@ def summary(frequency, table):
     """Best code at 12.5 MHz, its worse neighbour's least improvement to 300 and to 500 MHz, midcode's to 300 MHz."""
     if abs(frequency[0] - 12.5e6) > 1:
         raise RecordError("the first column is not 12.5 MHz")
+    for edge in (BAND, TOP):
+        if not np.any(np.abs(frequency - edge) <= 1):
+            raise RecordError(f"the sweep has no point at {edge / 1e6:g} MHz")
     best = model_fit.best_code(table[:, 0])
     neighbours = [code for code in (best - 1, best + 1) if 0 <= code < CODES]
-    band = frequency <= BAND * 1.0001
+    band = frequency <= BAND + 1
     worse = min(neighbours, key=lambda code: np.min(table[code, band]))
     columns = [int(np.argmin(np.abs(frequency - target))) for target in COLUMNS]
     return {"best_code": best, "worse_neighbour": worse, "improvement_db": float(np.min(table[worse, band])),
@@ -113,7 +117,7 @@ def write_summary(path, corners, results, failures, command):
         "",
         "The model sweep takes the improvement of the model on the substrate network (50 ohm aggressor and "
         "victim, baseline with both rings grounded, MON and INJ unloaded) at 12.5 MHz and on a grid of ten points "
-        "a decade from 1 to 398 MHz, plus 500 MHz, at all 32 codes. The full tables are in "
+        "a decade from 1 to 400 MHz, plus 300 and 500 MHz, at all 32 codes. The full tables are in "
         "doc/records/model_sweep_CORNER.tsv, in dB, one row a code.",
         "",
         "| Corner | Best code | Worse neighbour | Least, 1-300 MHz (dB) | Least, 1-500 MHz (dB) | Midcode, 1-300 MHz (dB) "

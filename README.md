@@ -31,22 +31,23 @@ both rings tied to VSS.
 ## Results
 
 The extracted columns give the figures of `signoff run signoff/tether_guard.toml` in the
-clean-clone CI run (`.ci/run`, 2026-12-23), with guard_core simulated from its extracted
+clean-clone CI run (`.ci/run`, 2026-12-24), with guard_core simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics with estimated wire
 loads. The schematic columns come from `signoff sim signoff/tether_guard.toml isolation
 loop headroom power calibration noise --schematic --samples 0 --corner tt,slow,fast`
-(2026-12-23), with every block schematic; guard_core's schematic has no wire loads there,
-since they were removed when it was drawn, so its figures are optimistic. The model row
-comes from the model bench in the same CI run. The corners are tt (1.2 V, 27 C, rho_sub 50
+(2026-12-23), and their three isolation rows from the isolation bench alone, run the same
+way on 2026-12-24. Every block is schematic there. guard_core's schematic has no wire
+loads, since they were removed when it was drawn, so its figures are optimistic. The model
+row comes from the model bench in the same CI run. The corners are tt (1.2 V, 27 C, rho_sub 50
 ohm cm), slow (ss, 1.08 V, -20 C, wcs, 37.5 ohm cm) and fast (ff, 1.32 V, 85 C, bcs, 62.5
 ohm cm). Blank cells were not run. Open rows and their reasons are in signoff/pending, and
 stretch rows gate nothing. doc/datasheet.md gives the same results with the crossings.
 
 | Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Status |
 |---|---|---|---|---|---|---|---|---|
-| isolation_improvement, 1 to 300 MHz, worse neighbour | at least 10 dB | 15.7 dB | -6.5 dB | 5.8 dB | 12.2 dB | -6.9 dB | 5.7 dB | met at tt, open |
+| isolation_improvement, 1 to 300 MHz, worse neighbour | at least 10 dB | 14.7 dB | -6.5 dB | 5.8 dB | 11.2 dB | -6.9 dB | 5.7 dB | met at tt, open |
 | isolation_improvement_500mhz (stretch) | at least 10 dB | 7.6 dB | -6.5 dB | 5.8 dB | 4.6 dB | -6.9 dB | 5.7 dB | missed |
-| isolation_midcode (stretch) | at least 6 dB | 15.7 dB | -7.6 dB | 3.4 dB | 12.2 dB | -7.7 dB | 3.3 dB | met at tt |
+| isolation_midcode (stretch) | at least 6 dB | 14.7 dB | -7.6 dB | 3.4 dB | 11.2 dB | -7.7 dB | 3.3 dB | met at tt |
 | calibration_accuracy | at most 1 LSB | 1 | 31 | 0 | 0 | 26 | 0 | met at tt and fast, open |
 | calibration_time | at most 2 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | met |
 | function_typical | at least 10 dB | 20.2 dB | | | 14.0 dB | | | met |
@@ -67,13 +68,17 @@ stretch rows gate nothing. doc/datasheet.md gives the same results with the cros
 | decision_snr (project), one LSB over decision noise | at least 3 | 1.71 | 0.11 | 0.44 | 1.05 | 0.09 | 0.44 | open |
 | injector_tone (project) | at least 15 uA | | | | 16.9 uA | 15.3 uA | 17.9 uA | met |
 | headroom_reference (project) | at most 0.3 dB | 0.006 dB | 0.006 dB | 0.001 dB | 0.006 dB | 0.003 dB | 0.001 dB | met |
+| band_edge_known, band_top_known, band_low_known, band_low_500mhz_known (project), band minima of two known curves | 10.00, 5.85, 20.00 and 20.00 dB, each within 0.01 dB | | | | 10.00, 5.85, 20.00, 20.00 dB | | | met |
 
 The demodulator, comparator and injector rows are block benches of schematic blocks, so
 their figures sit in the extracted columns only because they come from the CI run. The
 demodulator bench also runs a code step of 1 mV on MON 80 ns before the window, which moved
 the demodulator's output by as much as 203, 245 and 198 uV of in-phase tone (tt, slow, fast), against the quarter
 of half an LSB it should stay within; it has no row yet (doc/failures.md). The
-logic and flow rows run once, on the RTL and the flow's netlist.
+logic and flow rows run once, on the RTL and the flow's netlist. The band rows run the
+isolation bench's band minima (benches/band.ctl) at tt on two curves of ideal elements
+(tests/cases/band_curves.sp); the falling curve would read 10.59 dB if the band stopped at
+the last point of the decade grid below 300 MHz (278 MHz).
 
 signoff/guard_core.toml, the drawn core alone: KLayout DRC with no error, LVS matched,
 Magic DRC with no error (`make magic-drc`), and the core's phase row (core_phase, at most
@@ -156,7 +161,7 @@ with the kit's setup.
 | records/ | the configuration of the offset runs behind the model's calibration record |
 | rtl/ | cal_sar and its d_cosim wrapper |
 | flow/ | the OpenROAD flow settings and constraints of cal_sar, and the flow bench |
-| benches/ | ngspice decks, the calibration and model command benches, the generated substrate network |
+| benches/ | ngspice decks, the band measurement that the isolation bench includes, the calibration and model command benches, the generated substrate network |
 | tools/ | substrate solver, measurement code, model fits and records, Magic DRC check, typical-corner table, plot script |
 | substrate/ | the substrate geometry |
 | signoff/ | sign-off configuration, the locked limits, the pending list |

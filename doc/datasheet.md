@@ -85,21 +85,22 @@ aggressor driven through 50 ohm and the victim loaded by 50 ohm.
 Two runs make the table. The schematic columns come from `signoff sim
 signoff/tether_guard.toml isolation loop headroom power calibration noise --schematic
 --samples 0 --corner tt,slow,fast`, run on 2026-12-23 with every block schematic and
-estimated wire loads. The extracted columns come from the clean-clone CI run (`.ci/run`,
-`signoff run signoff/tether_guard.toml`) of 2026-12-23, with guard_core simulated from its
+estimated wire loads, and their three isolation rows from the isolation bench alone, run
+the same way on 2026-12-24. The extracted columns come from the clean-clone CI run (`.ci/run`,
+`signoff run signoff/tether_guard.toml`) of 2026-12-24, with guard_core simulated from its
 extracted layout (capacitance only) and the other blocks schematic. Blank cells were not
 run: the rows without a corner list there run at one corner or over mismatch samples only.
-The model columns come from `make model-sweep` (2026-12-23, doc/model_records.md): the
+The model columns come from `make model-sweep` (2026-12-24, doc/model_records.md): the
 model fitted at each corner by the model bench, on the same substrate network with MON and
 INJ unloaded, at the worse neighbour of the model's best code at 12.5 MHz; the model's calibration errors come from `make model-calibration` (2026-12-23,
 doc/model_calibration.md), without decision noise.
 
 | Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Model tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|---|---|
-| isolation_improvement, 1 to 300 MHz, worse neighbour of the best code | at least 10 dB | 15.7 dB | -6.5 dB | 5.8 dB | 12.2 dB | -6.9 dB | 5.7 dB | 11.4 dB | -6.7 dB | 5.7 dB |
+| isolation_improvement, 1 to 300 MHz, worse neighbour of the best code | at least 10 dB | 14.7 dB | -6.5 dB | 5.8 dB | 11.2 dB | -6.9 dB | 5.7 dB | 9.1 dB | -6.7 dB | 5.7 dB |
 | best code of the isolation bench (0 to 31) | | 15 | 0 | 31 | 15 | 3 | 31 | 15 | 0 | 31 |
 | isolation_improvement_500mhz (stretch) | at least 10 dB | 7.6 dB | -6.5 dB | 5.8 dB | 4.6 dB | -6.9 dB | 5.7 dB | 2.8 dB | -6.7 dB | 5.7 dB |
-| isolation_midcode (stretch), code 16 | at least 6 dB | 15.7 dB | -7.6 dB | 3.4 dB | 12.2 dB | -7.7 dB | 3.3 dB | 11.4 dB | -7.6 dB | 3.2 dB |
+| isolation_midcode (stretch), code 16 | at least 6 dB | 14.7 dB | -7.6 dB | 3.4 dB | 11.2 dB | -7.7 dB | 3.3 dB | 9.1 dB | -7.6 dB | 3.2 dB |
 | function, transient after calibration, worst of 10, 100 and 250 MHz | at least 10 dB | 20.2 dB | -6.0 dB | 7.2 dB | 14.0 dB | -4.6 dB | 7.1 dB |  |  |  |
 | calibration_accuracy, calibrated code against the AC sweep's best | at most 1 LSB | 1 | 31 | 0 | 0 | 26 | 0 |  |  |  |
 | calibration_time, reset release to DONE | at most 2 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us |  |  |  |
@@ -114,11 +115,11 @@ doc/model_calibration.md), without decision noise.
 lies at the end of the range and the guard has no null to lose. The limits are the
 specification's and the project's (signoff/*.limits.toml, signoff/tether_guard.toml).
 
-The guard works at tt and misses at slow and fast. At slow the chain's gain at every code
-lies above the null, and at fast below it: the follower core cannot keep its amplitude
-controller (M6) and the ring follower conducting at 1.08 V, and its sense bias follows a
-resistor that moves against the substrate (doc/design_review.rst, C1 and D1). The redesign
-is listed in signoff/pending (core_redesign).
+The guard works at tt and misses at slow and fast. At slow the chain's gain at every
+code lies above the null, and at fast below it: the follower core cannot keep its
+amplitude controller (M6) and the ring follower conducting at 1.08 V, and its sense bias
+follows a resistor that moves against the substrate (doc/design_review.rst, C1 and D1).
+The redesign is listed in signoff/pending (core_redesign).
 
 The improvement against frequency at each corner's best code (extracted core):
 
@@ -140,19 +141,21 @@ tt,slow,fast`), guard_core extracted, other blocks schematic.*
 ### Crossings
 
 Each block's shortest bench also ran once at the crossings of the ranges (`make
-crossings`, 2026-12-23, guard_core extracted, other blocks schematic; doc/crossings.md).
-Isolation in dB at the isolation bench's best code:
+crossings`, 2026-12-23, guard_core extracted, other blocks schematic; doc/crossings.md),
+and the isolation bench again on 2026-12-24 (`signoff sim
+crossings/tether_guard_crossings.toml isolation`, every crossing corner). Isolation in dB
+at the worse neighbour of the isolation bench's best code:
 
 | Corner | Isolation, best code | Loop gain | LSB over decision noise |
 |---|---|---|---|
 | ss, 1.08 V, 85 C, wcs, 37.5 ohm cm | -3.1 dB, 0 | 0.95 | 1.62 |
 | ff, 1.08 V, 85 C, bcs, 62.5 ohm cm | 6.3 dB, 31 | 0.25 | 0.36 |
-| sf, 1.2 V, 27 C | 10.5 dB, 10 | 0.30 | 1.00 |
-| fs, 1.2 V, 27 C | 10.9 dB, 18 | 0.30 | 0.99 |
+| sf, 1.2 V, 27 C | 9.7 dB, 10 | 0.30 | 1.00 |
+| fs, 1.2 V, 27 C | 9.8 dB, 18 | 0.30 | 0.99 |
 | ss, 1.08 V, -20 C, wcs, 62.5 ohm cm | -5.9 dB, 0 | 0.61 | 0.02 |
-| ff, 1.32 V, 85 C, bcs, 37.5 ohm cm | 15.5 dB, 31 | 0.24 | 0.65 |
-| tt, wcs resistors and capacitors | 11.1 dB, 5 | 0.37 | 1.66 |
-| tt, bcs resistors and capacitors | 13.4 dB, 31 | 0.28 | 0.53 |
+| ff, 1.32 V, 85 C, bcs, 37.5 ohm cm | 14.7 dB, 31 | 0.24 | 0.65 |
+| tt, wcs resistors and capacitors | 10.2 dB, 5 | 0.37 | 1.66 |
+| tt, bcs resistors and capacitors | 12.2 dB, 31 | 0.28 | 0.53 |
 
 The injector, demodulator and comparator held their rows at every crossing.
 
@@ -184,10 +187,12 @@ than physical ones; the transistors' improvement at 12.5 MHz steps by bit there,
 model's one-unit-a-code gain does not follow, and the two best codes (0 and 3) lie within
 0.1 dB of each other.
 
-Records too long for CI use the model (`make model-sweep`, doc/model_records.md, and
-`make model-calibration`, doc/model_calibration.md, both run on 2026-12-23). On the model,
-the least improvement from 1 to 300 MHz at the worse neighbour of the best code is 11.4 dB
-at tt, -6.7 dB at slow and 5.7 dB at fast (at 500 MHz, 2.8 dB at tt).
+Records too long for CI use the model (`make model-sweep`, doc/model_records.md, run on
+2026-12-24, and `make model-calibration`, doc/model_calibration.md, run on 2026-12-23). On
+the model, the least improvement from 1 to 300 MHz at the worse neighbour of the best code
+is 9.1 dB at tt, -6.7 dB at slow and 5.7 dB at fast (at 500 MHz, 2.8 dB at tt). At tt the
+model's improvement at that code falls faster towards 300 MHz than the extracted core's,
+which gives 11.2 dB.
 
 ## Calibration
 

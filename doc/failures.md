@@ -304,6 +304,18 @@ phase at code 28 went from -10.2 to -18.8 deg and the isolation bench fell from 
 switches beside the array and a narrower wiring channel are left for the next core's
 layout (doc/design_review.rst, D3).
 
+**Band minimum stopped at 278 MHz.** The isolation bench took its 1 to 300 MHz minimum
+over the points at or below 300 MHz of `ac dec 20 1e6 5e8`, whose last such point is
+278.2 MHz (the next is 312.8 MHz), and the model sweep's grid stopped at 251 MHz. At tt
+the worse neighbour's improvement falls by about 1 dB over that gap, so the bench read
+12.2 dB where the band's least is 11.2 dB (isolation bench at tt, extracted core, before
+and after the fix), and the model's 11.4 dB became 9.1 dB. Fix: benches/band.ctl
+simulates 300 and 500 MHz on their own and folds them into both minima, the band rows
+run it on two known curves (the falling one reads 10.59 dB on the old grid against
+10.00), and the model sweep adds a 300 MHz point and refuses a grid without it. At the
+crossings sf and fs now miss (9.7 and 9.8 dB). The third cut's figures in these notes
+and in core_redesign were taken with the old band and were not rerun.
+
 **Headroom reference within the transient's error.** The headroom bench took its
 small-signal figure from its smallest-drive transient, which read 10.65 dB at tt against
 12.67 dB from ac at the same code and frequency. The circuit drifts from its operating
