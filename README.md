@@ -13,7 +13,8 @@ a StrongARM comparator, and sets the code.
 
 The substrate and rings are modelled by a bench RC network that the project derives
 from a documented geometry (doc/substrate.md). The baseline is the same network with
-both rings tied to VSS.
+both rings tied to VSS and with MON and INJ left open, so the idle macro's load on MON and
+INJ counts as part of the guard.
 
 ```
  AGG array, INJ taps ~~> [ SENSE ring ] ~~~~~~~~~~~~~~~ [ FB ring ] ~~~> VICT tap, MON tap
@@ -45,13 +46,13 @@ stretch rows gate nothing. doc/datasheet.md gives the same results with the cros
 
 | Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Status |
 |---|---|---|---|---|---|---|---|---|
-| isolation_improvement, 1 to 300 MHz, worse neighbour | at least 10 dB | 14.7 dB | -6.5 dB | 5.8 dB | 11.2 dB | -6.9 dB | 5.7 dB | met at tt, open |
+| isolation_improvement, 1 to 300 MHz, worse neighbour | at least 10 dB | 14.7 dB | -6.5 dB | 5.8 dB | 11.2 dB | -6.9 dB | 5.7 dB | met at tt at 1.2 V and 27 C only; fails with tt transistors at 1.08 V and at -20 C; open |
 | isolation_improvement_500mhz (stretch) | at least 10 dB | 7.6 dB | -6.5 dB | 5.8 dB | 4.6 dB | -6.9 dB | 5.7 dB | missed |
 | isolation_midcode (stretch) | at least 6 dB | 14.7 dB | -7.6 dB | 3.4 dB | 11.2 dB | -7.7 dB | 3.3 dB | met at tt |
 | calibration_accuracy | at most 1 LSB | 1 | 31 | 0 | 0 | 26 | 0 | met at tt and fast, open |
 | calibration_time | at most 2 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | 1.57 us | met |
 | function_typical | at least 10 dB | 20.2 dB | | | 14.0 dB | | | met |
-| function | at least 10 dB | 20.2 dB | -6.0 dB | 7.2 dB | 14.0 dB | -4.6 dB | 7.1 dB | met at tt, open |
+| function | at least 10 dB | 20.2 dB | -6.0 dB | 7.2 dB | 14.0 dB | -4.6 dB | 7.1 dB | met at tt at 1.2 V and 27 C only; fails with tt transistors at 1.08 V, not run at tt and -20 C; open |
 | calibration_mismatch, 5 samples at tt | at most 1 LSB | | | | 1, 1, 2, 1, 3 | | | open |
 | yield_100mhz, 30 samples at slow | at least 8 dB | | | | | -5.6 to 6.2 dB | | open |
 | loop_gain | at most 0.5 | 0.30 | 0.54 | 0.17 | 0.29 | 0.54 | 0.18 | met at tt and fast, open |

@@ -55,8 +55,15 @@ every corner.
   range, and the improvement at its worse neighbour is least at the 300 MHz band edge, as
   at tt. The follower core lags there (core_phase, review D2), which belongs to the core's
   redesign.
+- **Isolation and function at tt with 1.08 V or with -20 C.** The runs above take tt at
+  1.2 V and 27 C only. With tt transistors the isolation fails at 1.08 V and at -20 C, and
+  the function figure (whole circuit, calibrated from the supply ramp) fails at 1.08 V, for
+  the follower core's headroom (review D1). Listed with isolation_improvement and function.
 - **Loop gain of 0.95 at ss_hot and 0.61 at ss_rho_high.** At ss the chain's gain is far
   above the null because M5 and M6 starve, as at the slow CI corner. Listed with the core.
+- **Loop gain at ss with 1.32 V and -20 C.** This crossing is not among the runs above,
+  and there the loop gain exceeds 0.5 by double injection at the feedback ring, at code 31
+  and low frequency. Listed with loop_gain.
 - **LSB over decision noise below 3 at every crossing.** The same cause as the CI
   corners (row decision_snr in signoff/pending).
 

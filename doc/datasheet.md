@@ -115,7 +115,9 @@ doc/model_calibration.md), without decision noise.
 lies at the end of the range and the guard has no null to lose. The limits are the
 specification's and the project's (signoff/*.limits.toml, signoff/tether_guard.toml).
 
-The guard works at tt and misses at slow and fast. At slow the chain's gain at every
+The guard works at tt at 1.2 V and 27 C only. It misses at slow and fast. With tt
+transistors the isolation also fails at 1.08 V and at -20 C, and the function figure fails
+at 1.08 V. No CI or crossing run takes those conditions. At slow the chain's gain at every
 code lies above the null, and at fast below it: the follower core cannot keep its
 amplitude controller (M6) and the ring follower conducting at 1.08 V, and its sense bias
 follows a resistor that moves against the substrate (doc/design_review.rst, C1 and D1).
@@ -213,6 +215,9 @@ over whole tone periods cancels the pair's offset, the steered sinks' mismatch a
 DC level. INT_RST stays low through the COMP_CLK cycle so that the integrator holds while
 the comparator decides; each trial code after the first therefore settles for 3 cycles
 with INT_RST high, the first for 4. After DONE the code holds and CLK may stop.
+
+The aggressor must be quiet from the release of RST_N until DONE rises. An aggressor that
+runs during the search can leave the code far from the best code.
 
 **Time.** 1.57 us from the release of RST_N to DONE at every corner (78 CLK cycles; the
 whole-circuit transient of the calibration bench, extracted core, CI run of 2026-12-23).

@@ -316,6 +316,15 @@ run it on two known curves (the falling one reads 10.59 dB on the old grid again
 crossings sf and fs now miss (9.7 and 9.8 dB). The third cut's figures in these notes
 and in core_redesign were taken with the old band and were not rerun.
 
+**"Met at tt" without its conditions.** README, the datasheet and signoff/pending gave
+isolation and function as met at tt, but every run behind that takes tt at 1.2 V and 27 C,
+and the crossings hold no tt run at another supply or temperature. With tt transistors the
+isolation fails at 1.08 V and at -20 C and the function figure at 1.08 V, and the loop
+gain fails at ss with 1.32 V and -20 C. Fix: those documents name the conditions. The
+datasheet also asks for a quiet aggressor from the release of RST_N until DONE, because a
+running aggressor can leave the search far from the best code, and README and
+doc/substrate.md say that MON and INJ are open in the baseline.
+
 **Headroom reference within the transient's error.** The headroom bench took its
 small-signal figure from its smallest-drive transient, which read 10.65 dB at tt against
 12.67 dB from ac at the same code and frequency. The circuit drifts from its operating

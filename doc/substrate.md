@@ -22,7 +22,8 @@ region at (200, 150).
 
 AGG is driven through 50 ohm and VICT is loaded with 50 ohm, as in a p+ to p+ isolation
 test structure. TAP is tied to VSS. The baseline is the same network with SENSE and FB
-tied to VSS.
+tied to VSS and with MON and INJ left open, so the idle macro's load on MON and INJ counts
+as part of the guard.
 
 The feedback ring sits tight around the victim and the sense ring well outside it. With
 the rings 2 um apart, as first planned, the feedback ring moves the sense ring almost as
