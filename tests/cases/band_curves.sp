@@ -1,6 +1,7 @@
 band measurement on known curves
-* The baseline path vict2 and the guarded path vict are RC low-passes with their pole at
-* 100 MHz, the guarded one 20 dB down. With the pole on the baseline the improvement falls as
+* The baseline path vict2 and the guarded path vict, 20 dB down, are RC low-passes. The
+* parameters put a 100 MHz pole on one of them and move the other's far out of band. With
+* the pole on the baseline the improvement falls as
 * 20 - 10 log10(1 + (f/100 MHz)^2): 10.00 dB at 300 MHz, 10.59 dB at 278 MHz (the last point
 * at or below 300 MHz of a decade grid of 20 points from 1 to 500 MHz) and 5.85 dB at
 * 500 MHz. With the pole on the guarded path it rises from 20.00 dB at 1 MHz.

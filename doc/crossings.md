@@ -37,9 +37,9 @@ with estimated wire loads. The runs are not part of CI.
 | tt_res_bcs | 12.2, 31 | 0.28 | 0.53 | 6.87 | 1.0 | 16.5 | 2.07 |
 
 Isolation is the least improvement from 1 to 300 MHz at the worse neighbour of the best
-code. Limits: isolation at least 10 dB, loop gain at most 0.5, LSB over decision noise at least 3,
-demodulator output for half an LSB at least 4.05 mV, its offset at MON at most 15 uV, and
-the injector's tone at least 15 uA. The demodulator bench decided both signs correctly at
+code. Limits: isolation at least 10 dB, loop gain at most 0.5, LSB over decision noise at
+least 3, demodulator output for half an LSB at least 4.05 mV, its offset at MON at most
+15 uV, and the injector's tone at least 15 uA. The demodulator bench decided both signs correctly at
 every corner.
 
 ## Misses
