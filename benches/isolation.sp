@@ -30,11 +30,11 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   let gain12[$c] = mag(v(fb)/v(sense))
   ac lin 1 1e6 1e6
   let ph300[$c] = -180/pi*cph(v(fb)/v(sense))
-  ac lin 1 3e8 3e8
-  let ph300[$c] = ph300[$c] + 180/pi*cph(v(fb)/v(sense))
   .include $ROOT/benches/band.ctl
   let r300[$c] = band[0]
   let r500[$c] = band[1]
+  let phase = cph(v(fb)/v(sense))
+  let ph300[$c] = ph300[$c] + 180/pi*phase[0]
 end
 
 * BEST CODE AND ITS WORSE NEIGHBOUR
