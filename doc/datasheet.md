@@ -192,9 +192,9 @@ model's one-unit-a-code gain does not follow, and the two best codes (0 and 3) l
 Records too long for CI use the model (`make model-sweep`, doc/model_records.md, run on
 2026-12-24, and `make model-calibration`, doc/model_calibration.md, run on 2026-12-23). On
 the model, the least improvement from 1 to 300 MHz at the worse neighbour of the best code
-is 9.1 dB at tt, -6.7 dB at slow and 5.7 dB at fast (at 500 MHz, 2.8 dB at tt). At tt the
-model's improvement at that code falls faster towards 300 MHz than the extracted core's,
-which gives 11.2 dB.
+is 9.1 dB at tt, -6.7 dB at slow and 5.7 dB at fast (at 500 MHz, 2.8 dB at tt). At tt
+that is 2.1 dB below the extracted core's 11.2 dB at the same code, both least at
+300 MHz. The model's agreement row is taken at 100 MHz only.
 
 ## Calibration
 
